@@ -1,0 +1,71 @@
+* BENTIS phase generator races
+
+.include $ROOT/spice/bentis_channel.spice
+.include $ROOT/spice/bentis_core.spice
+.include $ROOT/spice/bentis_top.spice
+.include $ROOT/spice/bentis_wires.spice
+.include $ROOT/benches/sar_load.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+
+* master clock through 50 ohm
+vclk clksrc 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+rclk clksrc clk 50
+
+* enable, then reset released one clock later
+ven en 0 pwl(0 0 15n 0 15.05n {vdd})
+vrst rst_n 0 pwl(0 0 25n 0 25.05n {vdd})
+
+* full-scale input, 25 ohm a side
+vinp inp 0 0.7
+vinn inn 0 0.2
+
+xtop vdd 0 clk en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top
+
+.include $ROOT/benches/sar_static.spice
+
+.control
+set num_threads=1
+save v(xtop.xcore.xclk.clkg) v(xtop.xcore.xclk.sel0) v(xtop.xcore.xclk.sel1) v(xtop.xcore.trk0) v(xtop.xcore.trk1) v(vdd)
+tran 10p 100n
+let half = v(vdd)[0]/2
+
+* clkg falling to a select line moving, two edges of each kind
+meas tran race_a trig v(xtop.xcore.xclk.clkg) val=$&half fall=4 targ v(xtop.xcore.xclk.sel0) val=$&half fall=1
+meas tran race_b trig v(xtop.xcore.xclk.clkg) val=$&half fall=4 targ v(xtop.xcore.xclk.sel1) val=$&half rise=1
+meas tran race_c trig v(xtop.xcore.xclk.clkg) val=$&half fall=5 targ v(xtop.xcore.xclk.sel1) val=$&half fall=1
+meas tran race_d trig v(xtop.xcore.xclk.clkg) val=$&half fall=5 targ v(xtop.xcore.xclk.sel0) val=$&half rise=2
+let race = race_a
+if race_b < race
+  let race = race_b
+end
+if race_c < race
+  let race = race_c
+end
+if race_d < race
+  let race = race_d
+end
+let race_ps = race*1e12
+echo "race_ps = $&race_ps"
+
+* holding channel's track clock, during reset and between its track phases
+meas tran runt_reset0 max v(xtop.xcore.trk0) from=1n to=34.5n
+meas tran runt_reset1 max v(xtop.xcore.trk1) from=1n to=44.5n
+meas tran runt_hold0 max v(xtop.xcore.trk0) from=40.6n to=54.5n
+meas tran runt_hold1 max v(xtop.xcore.trk1) from=50.6n to=64.5n
+let runt = runt_reset0
+if runt_reset1 > runt
+  let runt = runt_reset1
+end
+if runt_hold0 > runt
+  let runt = runt_hold0
+end
+if runt_hold1 > runt
+  let runt = runt_hold1
+end
+let runt_mv = runt*1000
+echo "runt_mv = $&runt_mv"
+.endc
+.end

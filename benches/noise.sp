@@ -1,0 +1,57 @@
+* BENTIS hold-mode output noise
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd ibias 20u
+ven en 0 {vdd}
+xbias vdd 0 en ibias vbn vbp vcas bentis_bias
+
+* held inputs at mid-scale
+* The noiseless resistors only set the dc level of the floating hold nodes.
+vmid mid 0 0.45
+xh0p hold0p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xh0n hold0n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xh1p hold1p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xh1n hold1n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+rb0p hold0p mid 1e9 noisy=0
+rb0n hold0n mid 1e9 noisy=0
+rb1p hold1p mid 1e9 noisy=0
+rb1n hold1n mid 1e9 noisy=0
+
+* probe for the hold capacitance
+ip0 0 hold0p dc 0 ac 1
+ip1 0 hold1p dc 0 ac 0
+
+* buffers with the SAR capacitors connected
+xbuf0 vdd 0 hold0p hold0n out0p out0n vbn vbp vcas bentis_fvf
+xbuf1 vdd 0 hold1p hold1n out1p out1n vbn vbp vcas bentis_fvf
+xs0p out0p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xs0n out0n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xs1p out1p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xs1n out1n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+cw0p out0p 0 100f
+cw0n out0n 0 100f
+cw1p out1p 0 100f
+cw1n out1n 0 100f
+
+.control
+set num_threads=1
+op
+
+* capacitance at the hold node, switch open
+ac lin 1 1meg 1meg
+let hold_cap = 1/(2*3.14159265*1e6*abs(v(hold0p)))
+let hold_cap_ff = hold_cap[0]*1e15
+echo "hold_cap_ff = $&hold_cap_ff"
+
+* buffer noise of each channel, 1 kHz to 10 GHz
+noise v(out0p,out0n) vmid dec 20 1k 10g
+set noiseplot = $curplot
+let buffer0 = {$noiseplot}.onoise_total*1e6
+echo "buffer_noise_uv = $&buffer0"
+noise v(out1p,out1n) vmid dec 20 1k 10g
+set noiseplot = $curplot
+let buffer1 = {$noiseplot}.onoise_total*1e6
+echo "buffer_noise_uv = $&buffer1"
+.endc
+.end

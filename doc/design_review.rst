@@ -1,0 +1,201 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and read only the requirements and the plan. Each finding below gives the
+failing case they worked, its severity, the fix that the design carries, and
+the test or run that covers it. "Not built yet" means that the part which
+would carry the fix, or the run which would show it, does not exist yet and
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain flipped-voltage follower keeps both devices saturated only over
+       \|Vt\| - Vov (0.15 to 0.3 V), a window that moves 0.36 V with the supply.
+       At 0.45 V in, the follower has 0.05 V across it against 0.3 V of
+       overdrive, for a gain of 0.42 and an SFDR near 27 dBc.
+     - high
+     - Folded FVF: an lvt pfet follower in its own n-well, its drain folded
+       into a common-gate nfet near 0.25 V, an nfet shunt and a pfet source at
+       the output. Input common mode 0.45 V.
+     - ``buffer_dc`` (``buffer_headroom`` row, at least 50 mV at every corner)
+   * - R2
+     - The divider toggled on the edge that ends the track phase, so q was
+       stable for only about 0.1 ns. If q won the race, the sampling edge came
+       from q or a runt reopened the holding channel.
+     - medium
+     - The flip-flops are clocked from the retiming gates' own clock node
+       through two small inverters, so every select line changes after the
+       clock has fallen at both gates.
+     - ``clkgen`` (``clock_race`` at least 50 ps, ``clock_runt`` at most
+       100 mV, every corner)
+   * - R3
+     - The outputs were read 0.5 ns before the next track phase, an instant
+       that a rising-edge sequencer cannot reach.
+     - medium
+     - Each SAR samples on the falling clock edge 10 ns after its channel's
+       sampling edge, and every bench reads there. The buffer settles to
+       0.5 mV in those 10 ns with the SAR load.
+     - ``interleave``, ``startup`` and ``budget`` read there. The sequencer's
+       own check of the timing is not built yet.
+   * - R4
+     - Swapped channels shift the record by one sample and leave every spectral
+       figure unchanged, while the sequencer pairs the samples wrongly.
+     - high
+     - ``interleave`` prints the aperture delay from the fundamental's phase,
+       which a swap moves by about 10 ns. The sequencer through ``d_cosim``
+       is not built yet.
+     - ``aperture`` row (0 to 500 ps), ``tests/test_spectrum.py``. The logic
+       fault (tag swapped against q) is not built yet.
+   * - R5
+     - The image budget added skew and time-constant mismatch in quadrature,
+       though both are phase errors, and read per-channel sigmas as
+       differences.
+     - medium
+     - Systematic phase error at most 1.4 ps and gain 0.05 %. Per-channel
+       sigmas of 0.05 %, 1 ps and 0.5 ps.
+     - ``image_spur`` at every corner. ``mismatch_snr`` is not built yet (the
+       error budget model).
+   * - R6
+     - 1.7 mV a side gave a 3-sigma channel difference of 10.2 mV, over the
+       limit, and a 40-sample sigma scatters by 11 %.
+     - medium
+     - 8.7 mV allocated at 3 sigma. Follower of at least 31 um2, folding
+       current sources matched to 0.3 %.
+     - ``offset_difference`` from the ``budget`` bench, 40 samples
+   * - R7
+     - With 1.1 pF at the output and 60 fF at the inner node the buffer loop
+       had 18 to 42 degrees of phase margin.
+     - medium
+     - A MIM compensation capacitor at the loop's high-impedance node, checked
+       at both ends of the swing.
+     - ``stability`` (``buffer_stability`` at every corner)
+   * - R8
+     - The agreement record could go stale and still pass.
+     - high
+     - On the recorded sample print the larger of the two absolute
+       differences, elsewhere the rise above the recorded prediction.
+     - Not built yet (``model_agreement``).
+   * - R9
+     - A failed ngspice measure keeps its old value, so a failed channel-1
+       measure inherited channel 0's delay.
+     - medium
+     - Every budget measure is named by run and channel, and the session
+       script fails on a missing or failed measure.
+     - ``tests/test_budget_bench.py``. The model's circuit fault is not built
+       yet.
+   * - R10
+     - Whole-circuit transients and faults at every corner took up to 115
+       minutes on 2 cores.
+     - medium
+     - Budget sessions of at most about 25 s, faults aimed at short rows at one
+       corner.
+     - The time of each ``signoff run`` is printed by ``.ci/run``.
+
+Second review: reset, SAR timing and extracted benches
+------------------------------------------------------
+
+Three cases found by reading the plan and the specification changed it
+before the first circuit was built:
+
+* The sequencer samples q and changes rst_n on rising clock edges only. The
+  clock generator retimes rst_n into its own flip-flop (run) on the delayed
+  falling edge that also clocks the divider, resets the divider synchronously
+  to q = 1 through D = NAND(q, run), and forms each select line as
+  q AND run AND rst_n (qb for channel 1) in identical gates. rst_n in the
+  select gates keeps both channels holding from power-up, before run is known.
+* Each SAR closes its sampling switch after its channel has sampled and opens
+  it on the falling clock edge 10 ns after the sampling edge, carrying its
+  conversion residue into every acquisition. The benches draw this load.
+* Once the core is drawn, the interleave, bandwidth and budget benches run on
+  its extracted netlist.
+
+The changed plan was then reviewed by a reviewer who had no part in it and
+read only the specification and the changed plan. Its findings were worked by
+hand, with no circuit simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A SAR switch that closes on the clock edge itself reconnects a
+       residue 0.5 V away while the channel is still tracking, since the
+       channel samples up to 500 ps after the edge. The output disturbance,
+       about 0.38 V at 300 ps, couples through the follower's gate capacitance
+       into the hold node and stays there when the switch opens: 55 to 80 mV
+       differential at full scale, an SFDR near 40 dBc.
+     - high
+     - The SAR switch closes 1 ns after its channel's sampling edge and opens
+       10.3 ns after it. Whatever couples into the floating hold node after
+       the sampling edge returns when the buffer has recovered, because the
+       hold node's charge is conserved. The bandwidth bench holds the SAR
+       switches static, and the budget session stops them before its held
+       track phases.
+     - ``interleave`` (``sfdr``, ``function_tt``), ``startup``
+   * - C2
+     - A transmission gate of core devices in the SAR load has both devices
+       near or below threshold between 0.8 and 1.0 V at 1.62 V and -40 C, so
+       every 1.62 V row would fail on the bench rather than the design.
+     - high
+     - The SAR load's switches are thick-oxide nfets (nfet_g5v0d10v5) driven
+       between 0 and 3.3 V, standing for the SAR's own boosted switch.
+     - every whole-circuit bench at ``ss_cold``
+   * - C3
+     - The hold nodes are inner nets of the channel, which an extracted flat
+       netlist names differently, so the bandwidth and budget benches would
+       lose their probe once the core is drawn.
+     - medium
+     - Not built yet. The hold nodes and track clocks become ports of
+       ``bentis_core`` when the core is drawn, so that LVS checks them and the
+       benches probe the same names on both netlists.
+     - listed in ``signoff/pending`` under the drawn core
+   * - C4
+     - Reading the SAR capacitor as its switch opens leaves a window of 25 to
+       35 ps before the residue switch conducts, and includes the switch's own
+       charge injection.
+     - low
+     - The residue switch closes 1 ns after the opening, and every bench
+       reads the SAR capacitor 0.1 ns before its switch starts to open.
+     - ``interleave``, ``startup``, ``budget``
+   * - C5
+     - A sequencer that releases rst_n one clock after it enables the bias
+       converts up to 18 samples before the bias has settled, and a budget
+       session with the sequencer cannot contain the wake-up.
+     - medium
+     - Not built yet. The sequencer holds rst_n low for a wake-up count after
+       bias_en, and the budget bench drives en and rst_n itself. The benches
+       now drive en and rst_n as the plan states and start the record after
+       200 ns.
+     - ``startup`` (``wake_ns``), the sequencer bench when built
+   * - C6
+     - During reset q is forced to 1, so a sequencer that tags from q alone
+       tags and converts samples that were never taken.
+     - low
+     - Not built yet. The sequencer qualifies every tag and conversion with
+       its own copy of run.
+     - the sequencer bench when built
+
+Cases the reviewer worked that showed no fault: reset release edge by edge
+(channel 0 always first), rst_n asserted again mid-run, setup and hold of the
+run flip-flop and of the sequencer's q sampling, the race at ff and -40 C,
+runts, a wrong first channel (the aperture row catches it), the first track
+phase after release, overlap of the two SAR switches, the buffer's recovery
+from the residue, the image and power budgets, stability with the SAR switch
+open, and the CPU time of the longest run.

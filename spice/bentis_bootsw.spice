@@ -1,0 +1,37 @@
+* BENTIS bootstrapped sampling switch
+
+.subckt bentis_bootsw vdd vss in inx out trk trkb
+
+* sampling switch and dummy
+* The switch sits in an isolated p-well tied to bottom, so its bulk follows the input in track
+* and returns to vss in hold. This keeps gate-bulk within the supply and removes body effect.
+xswitch in gate out bottom sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 as=5.8 ad=4.35 ps=42.32 pd=31.74 $ Ron under 60 ohm at ss
+xdummy inx vss out vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 as=5.8 ad=4.35 ps=42.32 pd=31.74 $ copy of switch
+
+* bootstrap capacitor
+xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, 10x switch gate
+
+* charge pump in hold
+xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ recharge within hold
+xreset bottom trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ fast bottom plate reset
+
+* gate lift in track
+xlift gate lift top top sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ fast gate rise
+xfollow in gate bottom bottom sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bottom plate follows input
+xpull lift trk bottom bottom sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ overpowers xrelease
+* Tie bottom to the input as soon as trk rises, so that it cannot dip below vss while the gate charges.
+xstart in trk bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds bottom at track start
+xrelease lift gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, loses to xpull
+* Pull lift up as soon as track ends so that xlift stops draining the capacitor into the falling gate.
+* The n-well sits on top to keep the device off in track and within the supply.
+xclear lift trk vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ beats the gate fall
+
+* gate turn-off
+* The guard device keeps the turn-off device within the supply while the gate sits at vin + vdd.
+* Its own isolated p-well is tied to its source for the same reason.
+xguard gate vdd stack stack sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ fast gate fall
+xoff stack trkb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ fast gate fall
+* Cancel the charge that trkb couples into stack through xoff, which would pull the gate below vss.
+xcancel stack trk sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ near xoff overlap
+
+.ends bentis_bootsw
