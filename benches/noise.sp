@@ -8,7 +8,7 @@ xbias vdd 0 en ibias vbn vbp vcas bentis_bias
 
 * held inputs at mid-scale
 * The noiseless resistors only set the dc level of the floating hold nodes.
-vmid mid 0 0.45
+vmid mid 0 dc 0.45 ac 1
 xh0p hold0p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xh0n hold0n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xh1p hold1p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -41,7 +41,7 @@ op
 * capacitance at the hold node, switch open
 ac lin 1 1meg 1meg
 let hold_cap = 1/(2*3.14159265*1e6*abs(v(hold0p)))
-let hold_cap_ff = hold_cap[0]*1e15
+let hold_cap_ff = hold_cap*1e15
 echo "hold_cap_ff = $&hold_cap_ff"
 
 * buffer noise of each channel, 1 kHz to 10 GHz
