@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import budget
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # input phases of the session, differential volts at the source
@@ -13,6 +15,8 @@ DC_LEVEL = 0.4
 RAMP_START = 172e-9
 RAMP_SLOPE = 0.01e9
 STEP = 0.01
+
+INPUT_FREQUENCY = 115 / 256 * 100e6
 
 # sampling instants: sample n by channel n % 2 on the clock falling at FIRST + n * PERIOD
 FIRST = 40.025e-9
@@ -149,6 +153,18 @@ def channel_figures(values):
     return figures
 
 
+def spur_figures(figures, environment):
+    # image and mismatch SNR of the error budget, and the yield flags for the rows
+    channels = [{"gain": figures[k]["gain"], "offset_v": figures[k]["offset"],
+                 "delay_s": figures[k]["delay"], "tau_s": figures[k]["tau"]} for k in (0, 1)]
+    snr = budget.mismatch_snr_db(INPUT_FREQUENCY, *channels)
+    result = {"image_model_dbc": -snr, "snr_db": snr}
+    for flag, variable in (("snr_ok", "SIGNOFF_SNR_FLOOR_DB"), ("snr_stretch_ok", "SIGNOFF_SNR_STRETCH_DB")):
+        if variable in environment:
+            result[flag] = 1 if snr >= float(environment[variable]) else 0
+    return channels, result
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -179,6 +195,13 @@ def main():
         print(f"delay_ch{channel}_ps = {result['delay'] * 1e12:.3f}")
         print(f"tau_ch{channel}_ps = {result['tau'] * 1e12:.3f}")
     print(f"offset_diff_mv = {(figures[0]['offset'] - figures[1]['offset']) * 1e3:.4f}")
+    channels, spurs = spur_figures(figures, os.environ)
+    budget.write_record(os.path.join(folder, "channels.csv"), channels)
+    print(f"image_model_dbc = {spurs['image_model_dbc']:.4f}")
+    print(f"snr_db = {spurs['snr_db']:.4f}")
+    for flag in ("snr_ok", "snr_stretch_ok"):
+        if flag in spurs:
+            print(f"{flag} = {spurs[flag]}")
     return 0
 
 

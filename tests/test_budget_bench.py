@@ -76,3 +76,19 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert bench.main() != 0
+
+
+@pytest.mark.parametrize("skew, expected", [(5e-12, 1), (30e-12, 0)])
+def test_snr_flags_follow_the_floor(skew, expected):
+    figures = bench.channel_figures(bench.parse(fake_log(delay=(150e-12, 150e-12 + skew))))
+    environment = {"SIGNOFF_SNR_FLOOR_DB": "50", "SIGNOFF_SNR_STRETCH_DB": "56"}
+    _, spurs = bench.spur_figures(figures, environment)
+    # 5 ps gives 63.0 dB and 30 ps gives 47.5 dB at 44.9 MHz
+    assert spurs["snr_ok"] == expected
+    assert spurs["snr_stretch_ok"] == expected
+
+
+def test_snr_flags_absent_without_the_floor():
+    figures = bench.channel_figures(bench.parse(fake_log()))
+    _, spurs = bench.spur_figures(figures, {})
+    assert "snr_ok" not in spurs and "snr_stretch_ok" not in spurs
