@@ -11,17 +11,7 @@
 * record starts with sample 16, after the wake-up.
 .param fin={115/256*100e6} trec0=200.025e-9 ampl=0.25 vcm=0.45
 
-* supply and reference
-vdd vdd 0 {vdd}
-iref vdd ibias 20u
-
-* master clock through 50 ohm
-vclk clksrc 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-rclk clksrc clk 50
-
-* enable, then reset released one clock later
-ven en 0 pwl(0 0 15n 0 15.05n {vdd})
-vrst rst_n 0 pwl(0 0 25n 0 25.05n {vdd})
+.include $ROOT/benches/drive.spice
 
 * differential input, 25 ohm a side
 vinp inp_emf 0 sin({vcm} {ampl} {fin} 0 0 {-360*fin*trec0})

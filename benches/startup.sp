@@ -6,17 +6,7 @@
 .include $ROOT/spice/bentis_wires.spice
 .include $ROOT/benches/sar_load.spice
 
-* supply and reference
-vdd vdd 0 {vdd}
-iref vdd ibias 20u
-
-* master clock through 50 ohm
-vclk clksrc 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-rclk clksrc clk 50
-
-* enable at 15 ns, reset released one clock later
-ven en 0 pwl(0 0 15n 0 15.05n {vdd})
-vrst rst_n 0 pwl(0 0 25n 0 25.05n {vdd})
+.include $ROOT/benches/drive.spice
 
 * dc input, 0.3 V differential, 25 ohm a side
 vinp inp_emf 0 0.60

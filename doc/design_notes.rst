@@ -35,6 +35,89 @@ Open: short overstress at the fast corner
    below vss while trk and trkb cross. Staging trkb against trk in the clock
    drivers is the fix to try. This is listed in ``signoff/pending``.
 
+Buffer noise
+------------
+
+The output noise misses its limit
+   The noise estimate at tt is 276.9 uV rms per channel against at most
+   200 uV (``noise`` bench, schematic). Of the buffer's 262 uV, the sink at
+   the folding node gives about half: the kit's nfet channel noise is 2 to 2.5
+   times gm at low overdrive, against about 0.93 times gm for the lvt pfet,
+   and the sink runs in weak inversion because the folding node has almost no
+   headroom. That headroom is set by the follower at ff_hot at the bottom of
+   the swing and by the sink itself at the cold corners. The spectrum is flat
+   at about 12.5 nV/rtHz differential up to the 300 MHz loop bandwidth, and
+   that bandwidth is what lets the buffer recover from the SAR residue in
+   9.3 ns.
+
+Six attempts were made, each run with ``signoff sim`` on the schematic
+(noise at tt, ``buffer_dc`` and ``stability`` at the five corners, and the
+whole-circuit ``interleave`` where noted). None was kept, because each met
+the noise limit, or came near it, only by losing headroom or SFDR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Noise (uV rms)
+     - Worst saturation margin (mV)
+     - Worst phase margin (deg)
+     - Result
+   * - 0
+     - Design as built
+     - 276.9
+     - 55.3 (ff_hot)
+     - 61.4 (ff_hot)
+     - SFDR 57.2 dBc worst (ff_hot)
+   * - 1
+     - Sink 400/1 on a res_high_po_5p73 of l = 0.6, its mirror diode on a
+       res_high_po_2p85, folding node about 30 mV higher
+     - 208.6
+     - 32.6 (ss_cold)
+     - 67.6
+     - dropped, sink and pull-up margins
+   * - 2
+     - As 1, sink 600/1, follower 345/0.45
+     - 207.2
+     - 39.1 (ss_cold)
+     - 64.4
+     - dropped, sink margin at the cold corners
+   * - 3
+     - Folding node set by an lvt pfet diode so that it tracks the follower's
+       Vsg, follower 460/0.45
+     - 191.9 (buffer alone, scratch testbench)
+     - 50.0 (scratch testbench)
+     - not run
+     - dropped, follower gain 0.91 at tt
+   * - 4
+     - As 2, folding node lower and a shorter resistor
+     - 189.7 (buffer alone, scratch testbench)
+     - 53.4 (scratch testbench)
+     - not run
+     - dropped, gain 0.862 at ff_hot
+   * - 5
+     - As 2, resistor of l = 0.2 and a 20 um by 20 um compensation capacitor
+     - 194.0
+     - 49.5 (ss_cold)
+     - 85.4
+     - dropped, ss_cold margin
+   * - 6
+     - As 5, folding node set slightly higher
+     - 194.3
+     - 53.7 (ss_cold)
+     - 85.6
+     - dropped, SFDR 53.9 dBc at ss_cold and SINAD 63.8 dB at tt, because the
+       halved loop bandwidth no longer settles the SAR residue in 9.3 ns
+
+Within this topology the noise limit and the residue settling conflict
+directly: the larger compensation capacitor gives most of attempt 6's gain.
+Not yet tried: degenerating the X source and the output pull-up, splitting
+the sink resistor into parallel instances to bring its mismatch down, and
+spending the unused power (the whole circuit uses 4.8 mW of its 9 mW) on more
+follower current. The row stays in ``signoff/pending`` with its best figure
+of the design as built.
+
 Clock generator
 ---------------
 

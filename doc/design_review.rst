@@ -65,8 +65,8 @@ First review
      - medium
      - Systematic phase error at most 1.4 ps and gain 0.05 %. Per-channel
        sigmas of 0.05 %, 1 ps and 0.5 ps.
-     - ``image_spur`` at every corner. ``mismatch_snr`` is not built yet (the
-       error budget model).
+     - ``image_spur`` at every corner, ``mismatch_snr`` from the error budget
+       in ``model/budget.py`` (``tests/test_budget.py``)
    * - R6
      - 1.7 mV a side gave a 3-sigma channel difference of 10.2 mV, over the
        limit, and a 40-sample sigma scatters by 11 %.
@@ -106,8 +106,53 @@ First review
 Second review: reset, SAR timing and extracted benches
 ------------------------------------------------------
 
-Three cases found by reading the plan and the specification changed it
-before the first circuit was built:
+A second reading of the plan and the specification, with nothing simulated,
+found three cases. Each held for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The image, SFDR, bandwidth and mismatch rows are set on extracted
+       transistors but sit in a configuration that simulates the schematic. An
+       8 ps skew from unequal wiring on trk0 and trk1 gives -58.9 dBc, while
+       the schematic's equal loads pass at every corner.
+     - high
+     - Not built yet. Once the core is drawn, the interleave, bandwidth and
+       budget benches run on its extracted netlist at every corner of their
+       rows, and the CPU time is counted again.
+     - listed in ``signoff/pending`` under the drawn core
+   * - S2
+     - A sequencer that samples q on the falling edge that changes it, or
+       releases rst_n there, races the divider once its clock tree is routed:
+       tags swap, or either channel samples first.
+     - medium
+     - The clock generator takes rst_n into its own run flip-flop on the
+       delayed falling edge and resets the divider synchronously, so the
+       release never races the divider. The sequencer must sample q and drive
+       rst_n on rising edges, with q constrained in its flow as launched by the
+       falling edge; it is not built yet.
+     - ``clkgen`` (``clock_race``, ``clock_runt``), ``aperture``; the
+       sequencer's part is listed in ``signoff/pending``
+   * - S3
+     - The testbenches kept the SAR capacitor connected, so it followed the
+       output from the start of tracking. A SAR capacitor that returns with
+       its conversion residue pulls the output up to 0.25 V a side away, and
+       a buffer that needs 13 ns to recover passed every row.
+     - medium
+     - Every whole-circuit testbench draws the SAR load as a kit switch in
+       front of a 1 pF MIM capacitor, which a second switch holds at a residue
+       at the far end of the output swing while the SAR converts. The SAR
+       acquires from 1 ns to 10.3 ns after its channel's sampling edge.
+     - ``interleave``, ``startup``, ``budget``
+
+The plan was changed to carry these fixes:
 
 * The sequencer samples q and changes rst_n on rising clock edges only. The
   clock generator retimes rst_n into its own flip-flop (run) on the delayed
@@ -117,7 +162,7 @@ before the first circuit was built:
   select gates keeps both channels holding from power-up, before run is known.
 * Each SAR closes its sampling switch after its channel has sampled and opens
   it on the falling clock edge 10 ns after the sampling edge, carrying its
-  conversion residue into every acquisition. The benches draw this load.
+  conversion residue into every acquisition. The testbenches draw this load.
 * Once the core is drawn, the interleave, bandwidth and budget benches run on
   its extracted netlist.
 

@@ -6,6 +6,8 @@ import os
 import re
 import sys
 
+from spectrum import run_folder
+
 BOLTZMANN = 1.380649e-23
 LINE = re.compile(r"^\s*(hold_cap_ff|buffer_noise_uv)\s*=\s*(\S+)\s*$")
 

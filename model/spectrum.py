@@ -101,6 +101,13 @@ def channel_sfdr(sample_rate, input_frequency, samples):
     return 10 * math.log10(power[fundamental] / max(spurs.max(), 1e-30))
 
 
+def run_folder(script):
+    # the run's folder from the command line, else signoff's
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    print(f"{script}: reading {folder}", file=sys.stderr)
+    return folder
+
+
 def figures(folder):
     sample_rate, input_frequency, samples = read_record(folder)
     result = interleaved_figures(sample_rate, input_frequency, samples)
@@ -110,10 +117,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    if len(sys.argv) > 1:
-        folder = sys.argv[1]
-    print(f"spectrum: reading {folder}", file=sys.stderr)
+    folder = run_folder("spectrum")
     try:
         result = figures(folder)
     except RecordError as error:

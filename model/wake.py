@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from spectrum import RecordError, read_column
+from spectrum import RecordError, read_column, run_folder
 
 TOLERANCE = 1e-3
 SETTLED_SAMPLES = 4
@@ -32,10 +32,7 @@ def wake_time(enable, first_read, period, samples):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    if len(sys.argv) > 1:
-        folder = sys.argv[1]
-    print(f"wake: reading {folder}", file=sys.stderr)
+    folder = run_folder("wake")
     try:
         enable, first_read, period, count = read_column(os.path.join(folder, "record.txt"), 4)
         samples = read_column(os.path.join(folder, "samples.txt"), int(count))
