@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/bentis.toml
 CORNER ?= tt
 
-.PHONY: check test signoff interleave bench lock
+.PHONY: check test signoff interleave bench lock results
 
 # unit tests, then the whole sign-off
 check: test signoff
@@ -31,3 +31,7 @@ bench:
 
 lock:
 	signoff lock
+
+# write the README's results table from the last signoff run
+results:
+	$(PYTHON) doc/results.py build/signoff/bentis README.md
