@@ -29,11 +29,59 @@ trkb pulled the gate below vss
    -0.15 V. A 2 um by 2 um MIM capacitor (``xcancel``) from the stack node to
    trk cancels that charge.
 
-Open: short overstress at the fast corner
-   At ff and 1.98 V one device sees 2.15 V, 0.17 V over the supply, for 10 to
-   30 ps at each clock edge, because the bottom plate and the lift node dip
-   below vss while trk and trkb cross. Staging trkb against trk in the clock
-   drivers is the fix to try. This is listed in ``signoff/pending``.
+Overstress at every clock edge
+   No device may see more than the supply across any two terminals. In the
+   first cut, at ff, 1.98 V and -40 C, the lift-clearing pfet (``xclear``) saw
+   2.238 V from its gate (trk) to its n-well on the top plate at the end of
+   track, because trk reaches vss while the top plate is still at vin + vdd.
+   Three attempts were made, each measured on channel 0's p-side switch in a
+   150 ns whole-circuit transient (largest voltage across any pair of
+   terminals of any device, after 60 ns):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - ff_cold (1.98 V)
+        - ff_hot (1.98 V)
+        - tt (1.8 V)
+        - ss_cold (1.62 V)
+      * - 0
+        - first cut
+        - 2.238
+        - 2.179
+        - 2.095
+        - 1.999
+      * - 1
+        - ``xclear`` n-well on vdd instead of the top plate
+        - 2.067
+        - not run
+        - not run
+        - not run
+      * - 2
+        - as 1, ``xcancel`` 1.4 um by 1.4 um instead of 2 um by 2 um, which
+          pulled trk to -88 mV as the gate fell
+        - 2.041
+        - 2.064
+        - 1.860
+        - 1.690
+      * - 3
+        - as 2, a 1.4 um by 1.4 um MIM capacitor from trkn to trkb in each
+          driver, which pulls trkb down before the last inverter's Miller
+          charge lifts it 50 mV over vdd
+        - 2.041
+        - 2.065
+        - 1.860
+        - 1.689
+
+   Attempt 3 is kept, and every row still holds with it. What remains, 40 to
+   85 mV over the supply, comes at the start of track: the bottom plate tied
+   to the input while the lift node is still falling lifts the top plate, the
+   lift node overshoots vdd by up to 66 mV, and the bottom plate dips to
+   -92 mV while the gate charges. Releasing xreset later than xoff on a phase
+   of its own, and cancelling the Miller charge on trk, are the next steps.
+   The fault stays in ``signoff/pending``.
 
 Buffer noise
 ------------

@@ -23,8 +23,9 @@ xpull lift trk bottom bottom sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 
 xstart in trk bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds bottom at track start
 xrelease lift gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, loses to xpull
 * Pull lift up as soon as track ends so that xlift stops draining the capacitor into the falling gate.
-* The n-well sits on top to keep the device off in track and within the supply.
-xclear lift trk vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ beats the gate fall
+* The n-well sits on vdd, not on top, because trk reaches vss while top is still at vin + vdd.
+* lift rises at most about 70 mV above vdd, so the drain junction stays off.
+xclear lift trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ beats the gate fall
 
 * gate turn-off
 * The guard device keeps the turn-off device within the supply while the gate sits at vin + vdd.
@@ -32,6 +33,6 @@ xclear lift trk vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 xguard gate vdd stack stack sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ fast gate fall
 xoff stack trkb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ fast gate fall
 * Cancel the charge that trkb couples into stack through xoff, which would pull the gate below vss.
-xcancel stack trk sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ near xoff overlap
+xcancel stack trk sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ larger pulls trk below vss at the gate fall
 
 .ends bentis_bootsw

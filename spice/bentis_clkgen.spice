@@ -83,4 +83,11 @@ xdb0b vdd vss trkm0 trk0b bentis_clkgen_inv wn=4 wp=8
 xdt1 vdd vss trkn1 trk1 bentis_clkgen_inv wn=4 wp=8
 xdb1a vdd vss trkn1 trkm1 bentis_clkgen_inv wn=2 wp=4
 xdb1b vdd vss trkm1 trk1b bentis_clkgen_inv wn=4 wp=8
+
+* trkb overshoot cancel
+* As trkm rises, the last inverter's gate-drain charge lifts trkb about 50 mV above vdd
+* while xoff and xreset have their sources on vss. trkn falls one gate earlier, so a
+* small capacitor from trkn pulls trkb down first.
+xnb0 trkn0 trk0b sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xnb1 trkn1 trk1b sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 .ends
