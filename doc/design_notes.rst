@@ -36,7 +36,9 @@ Overstress at every clock edge
    track, because trk reaches vss while the top plate is still at vin + vdd.
    Three attempts were made, each measured on channel 0's p-side switch in a
    150 ns whole-circuit transient (largest voltage across any pair of
-   terminals of any device, after 60 ns):
+   terminals of any device, after 60 ns). That measurement came from a scratch
+   script outside the project, which is not committed, so no bench of the
+   project repeats these figures yet:
 
    .. list-table::
       :header-rows: 1
