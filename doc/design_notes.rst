@@ -2,6 +2,10 @@ Design notes
 ============
 
 Each failure met while the design was built, with its cause and the fix.
+Unless a note names another run, its figures come from ``signoff sim`` of one
+testbench at one corner on the schematic as it stood at the time of the note.
+The figures of the design as it now stands are the README's results table,
+from the ``signoff run`` of commit 285627b.
 
 Bootstrapped switch
 -------------------
