@@ -34,10 +34,10 @@ xtop vdd 0 clk en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top
 
 .control
 set num_threads=1
-save v(xtop.xcore.xch0.holdp) v(xtop.xcore.xch0.holdn) v(xtop.xcore.xch1.holdp) v(xtop.xcore.xch1.holdn)
+save v(xtop.hold0p) v(xtop.hold0n) v(xtop.hold1p) v(xtop.hold1n)
 tran 2p 160n 100n 5p
-let hold0 = v(xtop.xcore.xch0.holdp) - v(xtop.xcore.xch0.holdn)
-let hold1 = v(xtop.xcore.xch1.holdp) - v(xtop.xcore.xch1.holdn)
+let hold0 = v(xtop.hold0p) - v(xtop.hold0n)
+let hold1 = v(xtop.hold1p) - v(xtop.hold1n)
 
 * time constant from the 63 % point of each step
 meas tran before0 find hold0 at=119.9n

@@ -18,7 +18,7 @@ xtop vdd 0 clk en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top
 
 .control
 set num_threads=1
-save v(xtop.xcore.xclk.clkg) v(xtop.xcore.xclk.sel0) v(xtop.xcore.xclk.sel1) v(xtop.xcore.trk0) v(xtop.xcore.trk1) v(vdd)
+save v(xtop.xcore.xclk.clkg) v(xtop.xcore.xclk.sel0) v(xtop.xcore.xclk.sel1) v(xtop.trk0) v(xtop.trk1) v(vdd)
 tran 10p 100n
 let half = v(vdd)[0]/2
 
@@ -41,10 +41,10 @@ let race_ps = race*1e12
 echo "race_ps = $&race_ps"
 
 * holding channel's track clock, during reset and between its track phases
-meas tran runt_reset0 max v(xtop.xcore.trk0) from=1n to=34.5n
-meas tran runt_reset1 max v(xtop.xcore.trk1) from=1n to=44.5n
-meas tran runt_hold0 max v(xtop.xcore.trk0) from=40.6n to=54.5n
-meas tran runt_hold1 max v(xtop.xcore.trk1) from=50.6n to=64.5n
+meas tran runt_reset0 max v(xtop.trk0) from=1n to=34.5n
+meas tran runt_reset1 max v(xtop.trk1) from=1n to=44.5n
+meas tran runt_hold0 max v(xtop.trk0) from=40.6n to=54.5n
+meas tran runt_hold1 max v(xtop.trk1) from=50.6n to=64.5n
 let runt = runt_reset0
 if runt_reset1 > runt
   let runt = runt_reset1

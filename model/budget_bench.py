@@ -79,13 +79,13 @@ def deck(header, netlist):
         "xsar1n out1n 0 acquire1 reset1 residuen bentis_sar_load",
         ".control",
         "set num_threads=1",
-        "save v(xsar0p.sar) v(xsar0n.sar) v(xsar1p.sar) v(xsar1n.sar) v(xtop.xcore.xch0.holdp)"
-        " v(xtop.xcore.xch0.holdn) v(xtop.xcore.xch1.holdp) v(xtop.xcore.xch1.holdn)",
+        "save v(xsar0p.sar) v(xsar0n.sar) v(xsar1p.sar) v(xsar1n.sar) v(xtop.hold0p)"
+        " v(xtop.hold0n) v(xtop.hold1p) v(xtop.hold1n)",
         "tran 0.1n 304n",
         "let sar_0 = v(xsar0p.sar) - v(xsar0n.sar)",
         "let sar_1 = v(xsar1p.sar) - v(xsar1n.sar)",
-        "let hold_0 = v(xtop.xcore.xch0.holdp) - v(xtop.xcore.xch0.holdn)",
-        "let hold_1 = v(xtop.xcore.xch1.holdp) - v(xtop.xcore.xch1.holdn)",
+        "let hold_0 = v(xtop.hold0p) - v(xtop.hold0n)",
+        "let hold_1 = v(xtop.hold1p) - v(xtop.hold1n)",
     ]
     for channel in (0, 1):
         lines.append(f"meas tran dc_pos_ch{channel} find sar_{channel} at={read(DC_POSITIVE[channel]):.6e}")

@@ -1,6 +1,6 @@
 * BENTIS channel
 
-.subckt bentis_channel vdd vss inp inn outp outn trk trkb vbn vbp vcas
+.subckt bentis_channel vdd vss inp inn outp outn holdp holdn trk trkb vbn vbp vcas
 
 * bootstrapped switches, dummies from the opposite input
 xswp vdd vss inp inn holdp trk trkb bentis_bootsw

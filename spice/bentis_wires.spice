@@ -6,16 +6,16 @@
 
 * clock spine
 cw_clkg xtop.xcore.xclk.clkg 0 30f
-cw_trk0 xtop.xcore.trk0 0 20f
-cw_trk0b xtop.xcore.trk0b 0 20f
-cw_trk1 xtop.xcore.trk1 0 20f
-cw_trk1b xtop.xcore.trk1b 0 20f
+cw_trk0 xtop.trk0 0 20f
+cw_trk0b xtop.trk0b 0 20f
+cw_trk1 xtop.trk1 0 20f
+cw_trk1b xtop.trk1b 0 20f
 
 * hold nodes
-cw_hold0p xtop.xcore.xch0.holdp 0 15f
-cw_hold0n xtop.xcore.xch0.holdn 0 15f
-cw_hold1p xtop.xcore.xch1.holdp 0 15f
-cw_hold1n xtop.xcore.xch1.holdn 0 15f
+cw_hold0p xtop.hold0p 0 15f
+cw_hold0n xtop.hold0n 0 15f
+cw_hold1p xtop.hold1p 0 15f
+cw_hold1n xtop.hold1n 0 15f
 
 * bias lines across the core
 cw_vbn xtop.vbn 0 50f
