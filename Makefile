@@ -1,5 +1,6 @@
 # BENTIS make targets
 
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bentis.toml
 CORNER ?= tt
@@ -12,13 +13,12 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole, timed
+# every configuration in signoff/, whole, with its wall and CPU time
 signoff:
 	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/corners\.toml$$'); do \
-	    start=$$(date +%s); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config; \
-	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	    TIMEFORMAT="signoff run $$config took %R s wall, %U s user and %S s system CPU"; \
+	    time signoff run $$config; \
 	done
 
 # the main job: the interleaved record at one corner
@@ -35,3 +35,16 @@ lock:
 # write the README's results table from the last signoff run
 results:
 	$(PYTHON) doc/results.py build/signoff/bentis README.md
+
+# the core's layout from the kit's device generators (Magic in batch)
+# Stale cells would be read back in place of new ones, so the folder starts empty.
+.PHONY: layout layout-png
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/bentis_core.tcl </dev/null >magic.log 2>&1; grep '^layout:' magic.log; \
+	    test -s bentis_core.gds || { grep -i error magic.log | tail -5; exit 1; }
+
+# the picture in doc/ from the built layout
+layout-png:
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/bentis_core.gds doc/layout.png

@@ -81,13 +81,65 @@ Overstress at every clock edge
         - 1.860
         - 1.689
 
-   Attempt 3 is kept, and every row still holds with it. What remains, 40 to
-   85 mV over the supply, comes at the start of track: the bottom plate tied
-   to the input while the lift node is still falling lifts the top plate, the
-   lift node overshoots vdd by up to 66 mV, and the bottom plate dips to
-   -92 mV while the gate charges. Releasing xreset later than xoff on a phase
-   of its own, and cancelling the Miller charge on trk, are the next steps.
-   The fault stays in ``signoff/pending``.
+   The committed ``overstress`` bench now repeats this measurement on all
+   four switches and the track-clock drivers, with the p sides held at the
+   top of the swing (0.70 V) and the n sides at the bottom (0.20 V), from
+   38 ns to 120 ns with a 5 ps step. It prints the supply less the largest
+   voltage across two terminals of any of these devices. On attempt 3 it
+   gave -158.8 mV at tt, -84.7 at ss_cold, -157.9 at ss_hot, -146.3 at
+   ff_cold and -200.2 at ff_hot (``signoff sim`` of ``overstress`` on the
+   schematic). The n-side switches were worse than the p side that the
+   scratch script had watched. Their bottom plate fell to -0.19 V at ff_hot
+   while the gate charged, because the 2 um starter could not return the
+   gate charge from the input, and the lift node followed it down. The track
+   clock also overshoots the supply by about 48 mV as the stack node rises
+   and couples through ``xcancel``.
+
+   Three more attempts were measured with that bench (figures in mV of
+   headroom, negative where a device sees more than the supply):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - 4
+        - as 3, starter ``xstart`` 8 um instead of 2 um
+        - not run
+        - not run
+        - not run
+        - not run
+        - -185.5
+      * - 5
+        - as 3, starter 4 um and lift pull-down ``xpull`` 6 um instead of
+          3 um, so that the gate rises soon after the bottom plate
+        - -88.1
+        - -116.5
+        - -89.6
+        - -83.8
+        - -80.7
+      * - 6
+        - as 5, lift pull-down 10 um
+        - not run
+        - not run
+        - not run
+        - not run
+        - -105.2
+
+   Attempt 4 cured the n side's dip, but the p side then saw 2.16 V from
+   gate to top plate at the start of track, because the bottom plate
+   reached the input, and lifted the top plate, before the lift device had
+   turned on. Attempt 5 is kept. Its worst pair is still the charge pump's
+   gate to the top plate at the start of track (1.737 V at ss_cold and
+   1.62 V), with the lift device's gate to drain close behind. Starting the
+   bottom plate only once the gate rises, and holding the track clock's
+   overshoot with a stronger driver, are the next steps. The row stays in
+   ``signoff/pending`` with its best figure.
 
 Buffer noise
 ------------

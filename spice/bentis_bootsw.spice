@@ -18,9 +18,9 @@ xreset bottom trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps
 * gate lift in track
 xlift gate lift top top sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ fast gate rise
 xfollow in gate bottom bottom sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bottom plate follows input
-xpull lift trk bottom bottom sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ overpowers xrelease
+xpull lift trk bottom bottom sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ overpowers xrelease, gate rises soon after bottom
 * Tie bottom to the input as soon as trk rises, so that it cannot dip below vss while the gate charges.
-xstart in trk bottom bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ holds bottom at track start
+xstart in trk bottom bottom sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ carries the gate charge at track start
 xrelease lift gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, loses to xpull
 * Pull lift up as soon as track ends so that xlift stops draining the capacitor into the falling gate.
 * The n-well sits on vdd, not on top, because trk reaches vss while top is still at vin + vdd.
