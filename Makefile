@@ -8,7 +8,7 @@ CORNER ?= tt
 .PHONY: check test signoff interleave bench lock results
 
 # unit tests, then the whole sign-off
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
