@@ -24,13 +24,11 @@ set num_threads=1
 save v(outp) v(outn) v(inp)
 save @m.xfvf.xfolp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfvf.xfolp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xfvf.xcgp.msky130_fd_pr__nfet_01v8[vds] @m.xfvf.xcgp.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xfvf.xsnkp.msky130_fd_pr__nfet_01v8[vds] @m.xfvf.xsnkp.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xfvf.xpxp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfvf.xpxp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xfvf.xshp.msky130_fd_pr__nfet_01v8[vds] @m.xfvf.xshp.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xfvf.xpop.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfvf.xpop.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xfvf.xfoln.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfvf.xfoln.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xfvf.xcgn.msky130_fd_pr__nfet_01v8[vds] @m.xfvf.xcgn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xfvf.xsnkn.msky130_fd_pr__nfet_01v8[vds] @m.xfvf.xsnkn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xfvf.xpxn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfvf.xpxn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xfvf.xshn.msky130_fd_pr__nfet_01v8[vds] @m.xfvf.xshn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xfvf.xpon.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfvf.xpon.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -43,13 +41,11 @@ dc vinp 0.15 0.75 0.005
 let margin = 10
 let margin = min(margin, vecmin(@m.xfvf.xfolp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xfvf.xfolp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, vecmin(@m.xfvf.xcgp.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf.xcgp.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin = min(margin, vecmin(@m.xfvf.xsnkp.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf.xsnkp.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin = min(margin, vecmin(@m.xfvf.xpxp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xfvf.xpxp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, vecmin(@m.xfvf.xshp.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf.xshp.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin = min(margin, vecmin(@m.xfvf.xpop.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xfvf.xpop.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, vecmin(@m.xfvf.xfoln.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xfvf.xfoln.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, vecmin(@m.xfvf.xcgn.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf.xcgn.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin = min(margin, vecmin(@m.xfvf.xsnkn.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf.xsnkn.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin = min(margin, vecmin(@m.xfvf.xpxn.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xfvf.xpxn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, vecmin(@m.xfvf.xshn.msky130_fd_pr__nfet_01v8[vds] - @m.xfvf.xshn.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin = min(margin, vecmin(@m.xfvf.xpon.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xfvf.xpon.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

@@ -34,6 +34,16 @@ cw0n out0n 0 100f
 cw1p out1p 0 100f
 cw1n out1n 0 100f
 
+* one lone resistor of each kit poly type in the buffer and its bias
+* The kit's poly resistors carry their own thermal noise in these models, so no copy of it is added to
+* the estimate. Each is read against 4kTR, and the post-script fails the run if any is off by 1 %.
+ipoly0 0 poly0 dc 10u ac 1
+xpoly0 poly0 0 0 sky130_fd_pr__res_high_po_0p69 l=3
+ipoly1 0 poly1 dc 10u ac 1
+xpoly1 poly1 0 0 sky130_fd_pr__res_high_po_1p41 l=7.5
+ipoly2 0 poly2 dc 10u ac 1
+xpoly2 poly2 0 0 sky130_fd_pr__res_high_po_2p85 l=10
+
 .control
 set num_threads=1
 op
@@ -53,5 +63,16 @@ noise v(out1p,out1n) vmid dec 20 1k 10g
 set noiseplot = $curplot
 let buffer1 = {$noiseplot}.onoise_total*1e6
 echo "buffer_noise_uv = $&buffer1"
+
+* each lone resistor's value and noise density at 1 MHz
+foreach index 0 1 2
+  op
+  let ohm = v(poly$index)/10u
+  echo "poly_ohm = $&ohm"
+  noise v(poly$index) ipoly$index lin 1 1meg 1meg
+  set noiseplot = $curplot
+  let density = {$noiseplot}.onoise_spectrum
+  echo "poly_density = $&density"
+end
 .endc
 .end

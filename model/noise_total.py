@@ -9,18 +9,20 @@ import sys
 from spectrum import run_folder
 
 BOLTZMANN = 1.380649e-23
-LINE = re.compile(r"^\s*(hold_cap_ff|buffer_noise_uv)\s*=\s*(\S+)\s*$")
+NAMES = ("hold_cap_ff", "buffer_noise_uv", "poly_ohm", "poly_density")
+LINE = re.compile(r"^\s*(" + "|".join(NAMES) + r")\s*=\s*(\S*)\s*$")
+THERMAL_TOLERANCE = 0.01
 
 
 class LogError(Exception):
     pass
 
 
-def read_log(path):
-    # the hold capacitance once, the buffer noise once per channel
+def read_values(path):
+    # every named value in the order printed
     if not os.path.isfile(path):
         raise LogError(f"{path}: missing")
-    values = {"hold_cap_ff": [], "buffer_noise_uv": []}
+    values = {name: [] for name in NAMES}
     with open(path) as handle:
         for line in handle:
             match = LINE.match(line)
@@ -33,11 +35,34 @@ def read_log(path):
             if not math.isfinite(value) or value <= 0:
                 raise LogError(f"{match.group(1)}: not a positive number: {value}")
             values[match.group(1)].append(value)
+    return values
+
+
+def read_log(path):
+    # the hold capacitance once, the buffer noise once per channel
+    values = read_values(path)
     if len(values["hold_cap_ff"]) != 1:
         raise LogError(f"expected one hold_cap_ff, found {len(values['hold_cap_ff'])}")
     if len(values["buffer_noise_uv"]) != 2:
         raise LogError(f"expected two buffer_noise_uv, found {len(values['buffer_noise_uv'])}")
-    return values["hold_cap_ff"][0] * 1e-15, values["buffer_noise_uv"]
+    return values
+
+
+def thermal_ratios(ohms, densities, temperature_c):
+    # each lone resistor's noise power against 4kTR
+    if not ohms:
+        raise LogError("no lone poly resistor was read")
+    if len(ohms) != len(densities):
+        raise LogError(f"{len(ohms)} poly_ohm against {len(densities)} poly_density")
+    kelvin = temperature_c + 273.15
+    return [density**2 / (4 * BOLTZMANN * kelvin * ohm) for ohm, density in zip(ohms, densities)]
+
+
+def check_thermal(ratios):
+    # a silent or doubled resistor noise fails the estimate
+    for index, ratio in enumerate(ratios):
+        if abs(ratio - 1) > THERMAL_TOLERANCE:
+            raise LogError(f"lone poly resistor {index}: noise is {ratio:.4f} of 4kTR")
 
 
 def total_noise(hold_cap, buffer_uv, temperature_c):
@@ -47,16 +72,18 @@ def total_noise(hold_cap, buffer_uv, temperature_c):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    if len(sys.argv) > 1:
-        folder = sys.argv[1]
+    folder = run_folder("noise")
     temperature = os.environ.get("SIGNOFF_TEMP")
-    print(f"noise: reading {folder}", file=sys.stderr)
     try:
         if temperature is None:
             raise LogError("SIGNOFF_TEMP is not set")
-        hold_cap, buffer_noise = read_log(os.path.join(folder, "run.log"))
-        for value in buffer_noise:
+        values = read_log(os.path.join(folder, "run.log"))
+        ratios = thermal_ratios(values["poly_ohm"], values["poly_density"], float(temperature))
+        for ratio in ratios:
+            print(f"poly_noise_ratio = {ratio:.5f}")
+        check_thermal(ratios)
+        hold_cap = values["hold_cap_ff"][0] * 1e-15
+        for value in values["buffer_noise_uv"]:
             print(f"noise_uv = {total_noise(hold_cap, value, float(temperature)):.3f}")
     except (LogError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)

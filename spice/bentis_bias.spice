@@ -17,18 +17,20 @@ xroff vref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 
 * mirror up into the pfet diode
 xrmb vbp vref vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ ten units, 200 uA
-xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ px density, fast vbp
+xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ pull-up density, 0.5 uA/um
 xpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up only
 
-* mirror back into the cascoded sink diode
-xpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ 200 uA, fast vbn
-xnc vbn vcas vnd vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cg density, vnd near f
-xnd vnd vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ sink density
-xnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
-
-* set the cascode gate with a self-cascode pair
-xpc vcas vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 18 uA
-xcb vcas vcas vc vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cg density
-xct vc vcas vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=1 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ triode, puts f near 0.15-0.2 V
+* set vcas from a replica of the folding node
+* The replica carries a quarter of each sink's current through one sink unit, so the folding node
+* sits at 137.5 uA times one unit and every sink carries 550 uA at any resistor corner.
+xpn vcas vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=275 l=1 nf=25 ad=41.47 as=41.47 pd=293.54 ps=293.54 $ 137.5 uA
+xnc vcas vcas vrep vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=8 ad=31.9 as=39.875 pd=222.32 ps=277.9 $ copy of xcg at its density
+xrr vrep vss vss sky130_fd_pr__res_high_po_2p85 l=8.4 $ one sink unit
 xcoff vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
+
+* bias the degenerated x-branch pfets on vbn
+xrmx vbn vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=1 nf=5 ad=6.525 as=6.525 pd=46.74 ps=46.74 $ 7.5 units, 150 uA
+xpxd vbn vbn dd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ copy of xpx
+xrdd vdd dd vss sky130_fd_pr__res_high_po_1p41 l=7.5 $ copy of xrdp
+xxoff vbn en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up only
 .ends bentis_bias

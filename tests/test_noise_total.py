@@ -1,13 +1,27 @@
 """Noise estimate tests"""
 
+import glob
 import math
 import os
+import re
+import subprocess
 import sys
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import noise_total  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def thermal_density(ohm, temperature_c):
+    return math.sqrt(4 * noise_total.BOLTZMANN * (temperature_c + 273.15) * ohm)
+
+
+def poly_lines(ohm=2000.0, temperature_c=27.0, scale=1.0):
+    return [f"poly_ohm = {ohm}", f"poly_density = {scale * thermal_density(ohm, temperature_c):.6e}"]
 
 
 def test_ktc_of_one_picofarad():
@@ -27,11 +41,13 @@ def write(folder, lines):
 
 @pytest.mark.parametrize("order", [(120.0, 60.0), (60.0, 120.0)])
 def test_each_channel_printed_in_order(tmp_path, capsys, monkeypatch, order):
-    write(tmp_path, ["hold_cap_ff = 1100", f"buffer_noise_uv = {order[0]}", f"buffer_noise_uv = {order[1]}"])
+    write(tmp_path, ["hold_cap_ff = 1100", f"buffer_noise_uv = {order[0]}", f"buffer_noise_uv = {order[1]}"]
+          + poly_lines())
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(sys, "argv", ["noise_total.py", str(tmp_path)])
     assert noise_total.main() == 0
-    printed = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()]
+    lines = capsys.readouterr().out.splitlines()
+    printed = [float(line.split(" = ")[1]) for line in lines if line.startswith("noise_uv")]
     expected = [noise_total.total_noise(1.1e-12, value, 27) for value in order]
     assert printed == pytest.approx(expected, abs=0.01)
 
@@ -50,7 +66,85 @@ def test_missing_or_garbled_fails(tmp_path, monkeypatch, lines):
 
 
 def test_missing_temperature_fails(tmp_path, monkeypatch):
-    write(tmp_path, ["hold_cap_ff = 1100", "buffer_noise_uv = 100", "buffer_noise_uv = 100"])
+    write(tmp_path, ["hold_cap_ff = 1100", "buffer_noise_uv = 100", "buffer_noise_uv = 100"] + poly_lines())
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     monkeypatch.setattr(sys, "argv", ["noise_total.py", str(tmp_path)])
     assert noise_total.main() == 1
+
+
+def test_lone_resistor_at_4ktr():
+    # 2 kohm at 27 C is 5.757 nV/rtHz
+    assert thermal_density(2000.0, 26.85) == pytest.approx(5.757e-9, rel=1e-3)
+    ratios = noise_total.thermal_ratios([2000.0, 500.0], [thermal_density(2000.0, 27), thermal_density(500.0, 27)], 27)
+    assert ratios == pytest.approx([1.0, 1.0], abs=1e-6)
+    noise_total.check_thermal(ratios)
+
+
+@pytest.mark.parametrize("scale", [math.sqrt(2), 1 / math.sqrt(2), 1e-3, 1.006])
+def test_doubled_halved_or_silent_resistor_fails(scale):
+    # a copied noise current on top of the kit's own doubles the power
+    ratios = noise_total.thermal_ratios([2000.0], [scale * thermal_density(2000.0, 27)], 27)
+    with pytest.raises(noise_total.LogError):
+        noise_total.check_thermal(ratios)
+
+
+def test_resistor_read_at_the_wrong_temperature_fails():
+    ratios = noise_total.thermal_ratios([2000.0], [thermal_density(2000.0, 85)], 27)
+    assert ratios[0] == pytest.approx(358.15 / 300.15, rel=1e-6)
+    with pytest.raises(noise_total.LogError):
+        noise_total.check_thermal(ratios)
+
+
+@pytest.mark.parametrize("ohms, densities", [([], []), ([2000.0], []), ([2000.0, 1000.0], [5.76e-9])])
+def test_unpaired_resistor_lines_fail(ohms, densities):
+    with pytest.raises(noise_total.LogError):
+        noise_total.thermal_ratios(ohms, densities, 27)
+
+
+@pytest.mark.parametrize("extra", [
+    [],
+    ["poly_ohm = 2000"],
+    ["poly_ohm = 2000", "poly_density = "],
+    ["poly_ohm = 2000", "poly_density = 0"],
+])
+def test_missing_or_garbled_resistor_lines_fail(tmp_path, monkeypatch, extra):
+    write(tmp_path, ["hold_cap_ff = 1100", "buffer_noise_uv = 100", "buffer_noise_uv = 100"] + extra)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(sys, "argv", ["noise_total.py", str(tmp_path)])
+    assert noise_total.main() == 1
+
+
+def test_doubled_resistor_noise_fails_the_estimate(tmp_path, monkeypatch):
+    write(tmp_path, ["hold_cap_ff = 1100", "buffer_noise_uv = 100", "buffer_noise_uv = 100"]
+          + poly_lines(scale=math.sqrt(2)))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(sys, "argv", ["noise_total.py", str(tmp_path)])
+    assert noise_total.main() == 1
+
+
+def test_every_kit_resistor_type_is_read_alone():
+    # each poly type in the cells has its lone resistor in the noise bench
+    used = set()
+    for path in glob.glob(os.path.join(ROOT, "spice", "*.spice")):
+        with open(path) as handle:
+            used.update(re.findall(r"sky130_fd_pr__res_\w+", handle.read()))
+    with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
+        lone = set(re.findall(r"^xpoly\d+ .*?(sky130_fd_pr__res_\w+)", handle.read(), re.M))
+    print(f"resistor types in the cells: {sorted(used)}")
+    assert used, "no kit resistor found in the cells"
+    assert used <= lone, f"not read alone in the noise bench: {sorted(used - lone)}"
+
+
+@pytest.mark.parametrize("corner, temperature", [("tt", 27.0), ("ss_hot", 85.0)])
+def test_kit_poly_resistor_noise_is_4ktr(tmp_path, corner, temperature):
+    # the lone resistor through the kit's models, as the noise bench sees it
+    out = tmp_path / "run"
+    command = ["signoff", "sim", "tests/cases/noise_poly.toml", "noise_poly", "--corner", corner, "--out", str(out)]
+    print(" ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = noise_total.read_values(str(out / "spec" / "noise_poly" / corner / "run.log"))
+    ratios = noise_total.thermal_ratios(values["poly_ohm"], values["poly_density"], temperature)
+    print(f"{corner}: {values['poly_ohm'][0]:.1f} ohm, noise {ratios[0]:.5f} of 4kTR")
+    assert len(ratios) == 1
+    noise_total.check_thermal(ratios)
