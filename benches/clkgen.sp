@@ -2,31 +2,39 @@
 
 .include $ROOT/spice/bentis_channel.spice
 .include $ROOT/spice/bentis_core.spice
-.include $ROOT/spice/bentis_top.spice
-.include $ROOT/spice/bentis_wires.spice
 .include $ROOT/benches/sar_load.spice
 
 .include $ROOT/benches/drive.spice
 
 * full-scale input, 25 ohm a side
-vinp inp 0 0.7
-vinn inn 0 0.2
+vinp inp_emf 0 0.7
+vinn inn_emf 0 0.2
+rinp inp_emf inp 25
+rinn inn_emf inn 25
 
-xtop vdd 0 clk en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top
+* core and bias, placed directly so that inner nets keep one name on both netlists
+xcore vdd 0 clk rst_n inp inn out0p out0n out1p out1n vbn vbp vcas q
++ hold0p hold0n hold1p hold1n trk0 trk0b trk1 trk1b bentis_core
+xbias vdd 0 en ibias vbn vbp vcas bentis_bias
+
+* bias lines across the core, estimated
+cw_vbn vbn 0 50f
+cw_vbp vbp 0 50f
+cw_vcas vcas 0 50f
 
 .include $ROOT/benches/sar_static.spice
 
 .control
 set num_threads=1
-save v(xtop.xcore.xclk.clkg) v(xtop.xcore.xclk.sel0) v(xtop.xcore.xclk.sel1) v(xtop.trk0) v(xtop.trk1) v(vdd)
+save v(xcore.xclk.clkg) v(xcore.xclk.sel0) v(xcore.xclk.sel1) v(trk0) v(trk1) v(vdd)
 tran 10p 100n
 let half = v(vdd)[0]/2
 
 * clkg falling to a select line moving, two edges of each kind
-meas tran race_a trig v(xtop.xcore.xclk.clkg) val=$&half fall=4 targ v(xtop.xcore.xclk.sel0) val=$&half fall=1
-meas tran race_b trig v(xtop.xcore.xclk.clkg) val=$&half fall=4 targ v(xtop.xcore.xclk.sel1) val=$&half rise=1
-meas tran race_c trig v(xtop.xcore.xclk.clkg) val=$&half fall=5 targ v(xtop.xcore.xclk.sel1) val=$&half fall=1
-meas tran race_d trig v(xtop.xcore.xclk.clkg) val=$&half fall=5 targ v(xtop.xcore.xclk.sel0) val=$&half rise=2
+meas tran race_a trig v(xcore.xclk.clkg) val=$&half fall=4 targ v(xcore.xclk.sel0) val=$&half fall=1
+meas tran race_b trig v(xcore.xclk.clkg) val=$&half fall=4 targ v(xcore.xclk.sel1) val=$&half rise=1
+meas tran race_c trig v(xcore.xclk.clkg) val=$&half fall=5 targ v(xcore.xclk.sel1) val=$&half fall=1
+meas tran race_d trig v(xcore.xclk.clkg) val=$&half fall=5 targ v(xcore.xclk.sel0) val=$&half rise=2
 let race = race_a
 if race_b < race
   let race = race_b
@@ -41,10 +49,10 @@ let race_ps = race*1e12
 echo "race_ps = $&race_ps"
 
 * holding channel's track clock, during reset and between its track phases
-meas tran runt_reset0 max v(xtop.trk0) from=1n to=34.5n
-meas tran runt_reset1 max v(xtop.trk1) from=1n to=44.5n
-meas tran runt_hold0 max v(xtop.trk0) from=40.6n to=54.5n
-meas tran runt_hold1 max v(xtop.trk1) from=50.6n to=64.5n
+meas tran runt_reset0 max v(trk0) from=1n to=34.5n
+meas tran runt_reset1 max v(trk1) from=1n to=44.5n
+meas tran runt_hold0 max v(trk0) from=40.6n to=54.5n
+meas tran runt_hold1 max v(trk1) from=50.6n to=64.5n
 let runt = runt_reset0
 if runt_reset1 > runt
   let runt = runt_reset1
