@@ -15,7 +15,9 @@ class BudgetError(Exception):
 
 def response(frequency, channel):
     # gain, sampling delay and first-order track bandwidth of one channel
-    return (channel["gain"] * cmath.exp(-2j * math.pi * frequency * channel["delay_s"])
+    # A channel that samples later by its delay leads in phase, while its
+    # bandwidth lags, so a delay equal to the time constant cancels it.
+    return (channel["gain"] * cmath.exp(2j * math.pi * frequency * channel["delay_s"])
             / (1 + 2j * math.pi * frequency * channel["tau_s"]))
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Per-channel gain, offset, delay and time constant"""
+"""Per-channel gain, offset, sampling delay and time constant"""
 
+import math
 import os
 import re
 import subprocess
@@ -10,32 +11,95 @@ import budget
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# input phases of the session, differential volts at the source
-DC_LEVEL = 0.4
-RAMP_START = 172e-9
-RAMP_SLOPE = 0.01e9
-STEP = 0.01
-
 INPUT_FREQUENCY = 115 / 256 * 100e6
 
 # sampling instants: sample n by channel n % 2 on the clock falling at FIRST + n * PERIOD
-FIRST = 40.025e-9
+FIRST = 30.025e-9
 PERIOD = 10e-9
-READ_DELAY = 10.2e-9
 
-DC_POSITIVE = (8, 9)
-DC_NEGATIVE = (12, 13)
-RAMP = ((16, 18), (17, 19))
-STEP_TIMES = (262e-9, 292e-9)
+# reads against the sampling edge: each SAR 0.1 ns before it opens, each hold node in track
+READ_DELAY = 10.2e-9
+TRACK_READ = -0.5e-9
+
+# triangle input, differential volts at the source
+# The triangle repeats with the sample period, so every sampling instant of
+# either channel sees the same level and slope. It peaks a quarter period
+# either side of its crossing, at 0.5 V.
+SLOPE = 0.2e9
+SHIFT = 1e-9
+AMPLITUDE = SLOPE * PERIOD / 4
+COMMON_MODE = 0.45
+GRID_START = -0.2e-9
+GRID_STEP = 40e-12
+GRID_POINTS = 21
+
+# runs in time order: name, direction, crossing this far ahead of the clock edge
+# This order cancels a linear drift of the offset in the delay sum.
+RUNS = (("rise_early", 1, SHIFT), ("fall_early", -1, SHIFT),
+        ("fall_late", -1, -SHIFT), ("rise_late", 1, -SHIFT))
+
+# six samples a run, the middle two read
+# Each read sample, the three samples before it and the one after belong to
+# its run, so that both channels read with the same history. Earlier samples
+# leave up to 5e-4 of themselves in a reading; with four samples a run and the
+# last two read, the gains read 3e-4 apart at ss_cold with nominal devices.
+FIRST_RUN_SAMPLE = 0
+RUN_LENGTH = 6
+READ_POSITIONS = (3, 4)
 
 
 class MeasureError(Exception):
     pass
 
 
+def run_of(sample):
+    index = (sample - FIRST_RUN_SAMPLE) // RUN_LENGTH
+    return RUNS[min(max(index, 0), len(RUNS) - 1)]
+
+
+def read_samples():
+    # (run, channel, sample) of every read
+    reads = []
+    for index, (name, _, _) in enumerate(RUNS):
+        for position in READ_POSITIONS:
+            sample = FIRST_RUN_SAMPLE + index * RUN_LENGTH + position
+            reads.append((name, sample % 2, sample))
+    return reads
+
+
+def input_points():
+    # trough and peak of every period, crossing at FIRST + n * PERIOD - shift
+    last = FIRST_RUN_SAMPLE + len(RUNS) * RUN_LENGTH
+    points = []
+    for sample in range(-3, last + 1):
+        _, direction, shift = run_of(sample)
+        crossing = FIRST + sample * PERIOD - shift
+        points.append((crossing - PERIOD / 4, -direction * AMPLITUDE))
+        points.append((crossing + PERIOD / 4, direction * AMPLITUDE))
+
+    # Put extra points on the ramp every 40 ps around each read sampling edge.
+    # Each is a break point, which holds the time step there. With the step
+    # left to the error control alone, the channels' gains read 3e-4 apart at
+    # ss_cold with nominal devices, an image of -77 dBc.
+    for _, _, sample in read_samples():
+        _, direction, shift = run_of(sample)
+        edge = FIRST + sample * PERIOD
+        for step in range(GRID_POINTS):
+            time = edge + GRID_START + step * GRID_STEP
+            points.append((time, direction * SLOPE * (time - edge + shift)))
+    points.sort()
+
+    # start at the operating point on the line through the first points
+    index = next(index for index, (time, _) in enumerate(points) if time > 0)
+    (before, low), (after, high) = points[index - 1], points[index]
+    return [(0.0, low + (high - low) * (0 - before) / (after - before))] + points[index:]
+
+
+def stop_time():
+    return FIRST + max(sample for _, _, sample in read_samples()) * PERIOD + READ_DELAY + 0.1e-9
+
+
 def deck(header, netlist):
-    # one session: warm-up, dc levels, a ramp, then a held track phase per channel
-    read = lambda n: FIRST + n * PERIOD + READ_DELAY  # noqa: E731
     lines = [
         "* BENTIS budget session",
         f".include {header}",
@@ -47,30 +111,32 @@ def deck(header, netlist):
         f".include {ROOT}/benches/sar_load.spice",
         "vdd vdd 0 {vdd}",
         "iref vdd ibias 20u",
-        "vclka clkb 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n 25)",
-        "vclkb clkc clkb pulse(0 {vdd} 255n 50p 50p 19.95n 1u 1)",
-        "vclkc clksrc clkc pulse(0 {vdd} 285n 50p 50p 19.95n 1u 1)",
+        "vclk clksrc 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)",
         "rclk clksrc clk 50",
-        "ven en 0 pwl(0 0 15n 0 15.05n {vdd})",
-        "vrst rst_n 0 pwl(0 0 25n 0 25.05n {vdd})",
+        # The bias is enabled from the operating point, so the first samples are
+        # settled. Reset is released after one falling clock edge, which clears
+        # the run flip-flop from whatever state the operating point left it in;
+        # released before it, 4 of 40 mismatch samples at ss_cold gave no valid reading.
+        "ven en 0 {vdd}",
+        "vrst rst_n 0 pwl(0 0 15n 0 15.05n {vdd})",
     ]
-    ramp_end = RAMP_START + 2 * DC_LEVEL / RAMP_SLOPE
-    points = [(0, 0), (92e-9, 0), (92.05e-9, DC_LEVEL), (132e-9, DC_LEVEL), (132.05e-9, -DC_LEVEL),
-              (RAMP_START, -DC_LEVEL), (ramp_end, DC_LEVEL), (253e-9, DC_LEVEL), (253.05e-9, 0),
-              (STEP_TIMES[0], 0), (STEP_TIMES[0] + 20e-12, STEP), (STEP_TIMES[1], STEP),
-              (STEP_TIMES[1] + 20e-12, 0)]
     for side, sign in (("p", 1), ("n", -1)):
-        pwl = " ".join(f"{time:.6g} {0.45 + sign * value / 2:.6g}" for time, value in points)
+        pwl = " ".join(f"{time:.8g} {COMMON_MODE + sign * value / 2:.8g}" for time, value in input_points())
         lines.append(f"vin{side} in{side}_emf 0 pwl({pwl})")
         lines.append(f"rin{side} in{side}_emf in{side} 25")
     lines += [
         "xtop vdd 0 clk en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top",
-        # SAR loads as in operation, stopped after the ramp so that no load
-        # switching disturbs the held track phases
-        "vacq0 acquire0 0 pulse(0 3.3 41n 50p 50p 9.25n 20n 10)",
-        "vacq1 acquire1 0 pulse(0 3.3 51n 50p 50p 9.25n 20n 10)",
-        "vres0 reset0 0 pulse(0 3.3 51.3n 50p 50p 9.15n 20n 10)",
-        "vres1 reset1 0 pulse(0 3.3 41.3n 50p 50p 9.15n 20n 11)",
+    ]
+
+    # SAR loads as in operation: acquire from 1 ns after the channel samples
+    # to 10.3 ns, residue from 11.3 ns to 0.5 ns before the next acquisition
+    for channel in (0, 1):
+        start = FIRST + channel * PERIOD
+        lines.append(f"vacq{channel} acquire{channel} 0 pulse(0 3.3 {(start + 0.975e-9) * 1e9:.4g}n"
+                     " 50p 50p 9.25n 20n)")
+        lines.append(f"vres{channel} reset{channel} 0 pulse(0 3.3 {(start + 1.275e-9 + PERIOD) * 1e9:.4g}n"
+                     " 50p 50p 9.15n 20n)")
+    lines += [
         "vresp residuep 0 0.70",
         "vresn residuen 0 1.20",
         "xsar0p out0p 0 acquire0 reset0 residuep bentis_sar_load",
@@ -81,75 +147,93 @@ def deck(header, netlist):
         "set num_threads=1",
         "save v(xsar0p.sar) v(xsar0n.sar) v(xsar1p.sar) v(xsar1n.sar) v(xtop.hold0p)"
         " v(xtop.hold0n) v(xtop.hold1p) v(xtop.hold1n)",
-        "tran 0.1n 304n",
+        # a step of a fiftieth of the run leaves the time step to the error control
+        f"tran {stop_time() / 50:.4e} {stop_time():.6e}",
         "let sar_0 = v(xsar0p.sar) - v(xsar0n.sar)",
         "let sar_1 = v(xsar1p.sar) - v(xsar1n.sar)",
         "let hold_0 = v(xtop.hold0p) - v(xtop.hold0n)",
         "let hold_1 = v(xtop.hold1p) - v(xtop.hold1n)",
     ]
-    for channel in (0, 1):
-        lines.append(f"meas tran dc_pos_ch{channel} find sar_{channel} at={read(DC_POSITIVE[channel]):.6e}")
-        lines.append(f"meas tran dc_neg_ch{channel} find sar_{channel} at={read(DC_NEGATIVE[channel]):.6e}")
-        for label, sample in zip("ab", RAMP[channel]):
-            lines.append(f"meas tran ramp_{label}_ch{channel} find sar_{channel} at={read(sample):.6e}")
-        step = STEP_TIMES[channel]
-        lines.append(f"meas tran step_before_ch{channel} find hold_{channel} at={step - 0.1e-9:.6e}")
-        lines.append(f"meas tran step_after_ch{channel} find hold_{channel} at={step + 10e-9:.6e}")
-        lines.append(f"let step_level_ch{channel} = step_before_ch{channel}"
-                     f" + 0.6321*(step_after_ch{channel} - step_before_ch{channel})")
-        lines.append(f"meas tran step_cross_ch{channel} when hold_{channel}=$&step_level_ch{channel}"
-                     f" cross=1 from={step:.6e}")
+    for name, channel, sample in read_samples():
+        edge = FIRST + sample * PERIOD
+        lines.append(f"meas tran out_{name}_ch{channel} find sar_{channel} at={edge + READ_DELAY:.6e}")
+        lines.append(f"meas tran hold_{name}_ch{channel} find hold_{channel} at={edge + TRACK_READ:.6e}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+MEASURE = re.compile(r"^(\w+)\s*=\s*(.*)$")
+
+
+def measure_names():
+    return [f"{kind}_{name}_ch{channel}" for name, channel, _ in read_samples() for kind in ("out", "hold")]
 
 
 def parse(log):
-    # every measure named by run and channel, each exactly once
+    # every measure named by run and channel, printed once, as a finite number
+    expected = set(measure_names())
     values = {}
     for line in log.splitlines():
-        lowered = line.strip().lower()
+        text = line.strip()
+        lowered = text.lower()
         if lowered.startswith("error") or ("failed" in lowered and "meas" in lowered):
-            raise MeasureError(f"ngspice: {line.strip()}")
-        match = MEASURE.match(line.strip())
-        if match:
-            name = match.group(1)
-            if name in values:
-                raise MeasureError(f"measure {name} printed twice")
-            values[name] = float(match.group(2))
-    names = []
-    for channel in (0, 1):
-        names += [f"{kind}_ch{channel}" for kind in ("dc_pos", "dc_neg", "ramp_a", "ramp_b",
-                                                      "step_before", "step_after", "step_cross")]
-    missing = [name for name in names if name not in values]
+            raise MeasureError(f"ngspice: {text}")
+        match = MEASURE.match(text)
+        if not match or match.group(1) not in expected:
+            continue
+        name = match.group(1)
+        if name in values:
+            raise MeasureError(f"measure {name} printed twice")
+        try:
+            value = float(match.group(2).strip())
+        except ValueError:
+            raise MeasureError(f"measure {name} is not a number: {match.group(2).strip()}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"measure {name} is not finite")
+        values[name] = value
+    missing = [name for name in measure_names() if name not in values]
     if missing:
         raise MeasureError("missing measures: " + ", ".join(missing))
     return values
 
 
+def run_sums(values, kind, channel):
+    # Each reading is o + G * direction * SLOPE * (t + shift), where t is the
+    # instant that the reading stands for, against the clock edge. Then
+    #   P = rise_early + rise_late - fall_early - fall_late = 4 G SLOPE t
+    #   Q = rise_early - rise_late - fall_early + fall_late = 4 G SLOPE SHIFT
+    # and the offset and every even-order term cancel.
+    readings = {name: values[f"{kind}_{name}_ch{channel}"] for name, _, _ in RUNS}
+    total = readings["rise_early"] + readings["rise_late"] - readings["fall_early"] - readings["fall_late"]
+    spread = readings["rise_early"] - readings["rise_late"] - readings["fall_early"] + readings["fall_late"]
+    return total, spread, sum(readings.values()) / len(readings)
+
+
 def channel_figures(values):
-    # gain and offset from the dc levels, time constant from the step, delay from the ramp
+    # instant and gain from the SAR readings, time constant from the hold node in track
     figures = {}
     for channel in (0, 1):
-        positive = values[f"dc_pos_ch{channel}"]
-        negative = values[f"dc_neg_ch{channel}"]
-        gain = (positive - negative) / (2 * DC_LEVEL)
-        if gain <= 0.5:
+        total, spread, mean = run_sums(values, "out", channel)
+        gain = spread / (4 * SLOPE * SHIFT)
+        if not 0.5 < gain < 1.5:
             raise MeasureError(f"channel {channel} gain {gain:.3f} is not a working channel")
-        offset = (positive + negative) / 2
-        tau = values[f"step_cross_ch{channel}"] - (STEP_TIMES[channel] + 10e-12)
-        if not 0 < tau < 5e-9:
+        instant = SHIFT * total / spread
+
+        # In track the hold node follows the source with unity gain and lags
+        # the ramp by its time constant, so it stands for TRACK_READ - tau.
+        hold_total, hold_spread, _ = run_sums(values, "hold", channel)
+        track_gain = hold_spread / (4 * SLOPE * SHIFT)
+        if not 0.9 < track_gain < 1.1:
+            raise MeasureError(f"channel {channel} track gain {track_gain:.3f} is not a tracking channel")
+        tau = TRACK_READ - SHIFT * hold_total / hold_spread
+        if not 0 < tau < 2e-9:
             raise MeasureError(f"channel {channel} time constant {tau} is out of range")
-        apparent = []
-        for label, sample in zip("ab", RAMP[channel]):
-            reading = values[f"ramp_{label}_ch{channel}"]
-            level = (reading - offset) / gain
-            instant = RAMP_START + (level + DC_LEVEL) / RAMP_SLOPE
-            apparent.append(instant - (FIRST + sample * PERIOD))
-        ramp_delay = sum(apparent) / len(apparent)
-        figures[channel] = {"gain": gain, "offset": offset, "tau": tau, "delay": ramp_delay + tau}
+        if abs(instant) > 2e-9:
+            raise MeasureError(f"channel {channel} sampling instant {instant} is out of range")
+
+        # the effective instant already holds the lag, so the switch opens tau later
+        figures[channel] = {"gain": gain, "offset": mean, "tau": tau, "instant": instant,
+                            "delay": instant + tau}
     return figures
 
 
@@ -194,6 +278,7 @@ def main():
         print(f"offset_ch{channel}_mv = {result['offset'] * 1e3:.4f}")
         print(f"delay_ch{channel}_ps = {result['delay'] * 1e12:.3f}")
         print(f"tau_ch{channel}_ps = {result['tau'] * 1e12:.3f}")
+    print(f"skew_ps = {(figures[1]['instant'] - figures[0]['instant']) * 1e12:.4f}")
     print(f"offset_diff_mv = {(figures[0]['offset'] - figures[1]['offset']) * 1e3:.4f}")
     channels, spurs = spur_figures(figures, os.environ)
     budget.write_record(os.path.join(folder, "channels.csv"), channels)

@@ -46,6 +46,21 @@ def test_bandwidth_mismatch():
     assert budget.image_dbc(FREQUENCY, first, second) == pytest.approx(expected, abs=0.01)
 
 
+def test_later_sampling_cancels_a_slower_track():
+    # 5 ps later and 5 ps slower leaves the effective instant where it was
+    first = channel(delay=300e-12, tau=80e-12)
+    second = channel(delay=305e-12, tau=85e-12)
+    assert budget.image_dbc(FREQUENCY, first, second) < -90
+
+
+def test_later_sampling_adds_to_a_faster_track():
+    # 5 ps later and 5 ps faster moves the effective instant by 10 ps
+    first = channel(delay=300e-12, tau=85e-12)
+    second = channel(delay=305e-12, tau=80e-12)
+    expected = db(math.tan(math.pi * FREQUENCY * 10e-12))
+    assert budget.image_dbc(FREQUENCY, first, second) == pytest.approx(expected, abs=0.1)
+
+
 def test_offsets_do_not_enter_the_snr():
     clean = budget.mismatch_snr_db(FREQUENCY, channel(gain=1.001), channel())
     offset = budget.mismatch_snr_db(FREQUENCY, channel(gain=1.001, offset=0.01), channel())

@@ -8,26 +8,70 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import budget_bench as bench  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+# channels behind budget_known.log, worked out by hand from the readings
+# o + G * direction * 0.2 V/ns * (delay - tau + shift) at the SAR and
+# direction * 0.2 V/ns * (-0.5 ns + shift - tau) at the hold node
+KNOWN = {
+    0: {"gain": 0.93, "offset": 1.0e-3, "delay": 300e-12, "tau": 70e-12},
+    1: {"gain": 0.95, "offset": -2.0e-3, "delay": 320e-12, "tau": 80e-12},
+}
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
 
 def fake_log(gain=(1.0, 1.0), offset=(0.0, 0.0), tau=(100e-12, 100e-12), delay=(150e-12, 150e-12)):
-    # measures that channels with these figures would give
+    # readings that channels with these figures would give
     lines = ["Circuit: * BENTIS budget session", ""]
-    for channel in (0, 1):
-        g, o, t, d = gain[channel], offset[channel], tau[channel], delay[channel]
-        lines.append(f"dc_pos_ch{channel}          =  {g * bench.DC_LEVEL + o:.9e}")
-        lines.append(f"dc_neg_ch{channel}          =  {-g * bench.DC_LEVEL + o:.9e}")
-        for label, sample in zip("ab", bench.RAMP[channel]):
-            instant = bench.FIRST + sample * bench.PERIOD + d - t
-            level = -bench.DC_LEVEL + bench.RAMP_SLOPE * (instant - bench.RAMP_START)
-            lines.append(f"ramp_{label}_ch{channel}       =  {g * level + o:.9e}")
-        lines.append(f"step_before_ch{channel}     =  {0.0:.9e}")
-        lines.append(f"step_after_ch{channel}      =  {0.01:.9e}")
-        cross = bench.STEP_TIMES[channel] + 10e-12 + t
-        lines.append(f"step_cross_ch{channel}      =  {cross:.9e}")
+    for name, direction, shift in bench.RUNS:
+        for channel in (0, 1):
+            instant = delay[channel] - tau[channel]
+            out = offset[channel] + gain[channel] * direction * bench.SLOPE * (instant + shift)
+            hold = direction * bench.SLOPE * (bench.TRACK_READ + shift - tau[channel])
+            lines.append(f"out_{name}_ch{channel} = {out:.9e}")
+            lines.append(f"hold_{name}_ch{channel} = {hold:.9e}")
     return "\n".join(lines) + "\n"
 
 
-def test_figures_recovered():
+def level(points, time):
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= time <= end:
+            return low + (high - low) * (time - start) / (end - start)
+    raise ValueError(f"{time} is outside the input")
+
+
+@pytest.mark.parametrize("name, order", [("budget_known.log", (0, 1)), ("budget_swapped.log", (1, 0))])
+def test_known_channels_come_back(name, order):
+    figures = bench.channel_figures(bench.parse(case(name)))
+    for channel, source in enumerate(order):
+        expected = KNOWN[source]
+        print(f"{name} channel {channel}: {figures[channel]}")
+        assert figures[channel]["gain"] == pytest.approx(expected["gain"], abs=1e-6)
+        assert figures[channel]["offset"] == pytest.approx(expected["offset"], abs=1e-7)
+        assert figures[channel]["delay"] == pytest.approx(expected["delay"], abs=0.05e-12)
+        assert figures[channel]["tau"] == pytest.approx(expected["tau"], abs=0.05e-12)
+
+
+@pytest.mark.parametrize("name, sign", [("budget_known.log", 1), ("budget_swapped.log", -1)])
+def test_known_differences_keep_their_sign(name, sign):
+    figures = bench.channel_figures(bench.parse(case(name)))
+    skew = figures[1]["instant"] - figures[0]["instant"]
+    assert skew == pytest.approx(sign * 10e-12, abs=0.05e-12)
+    assert figures[0]["offset"] - figures[1]["offset"] == pytest.approx(sign * 3.0e-3, abs=1e-7)
+
+
+@pytest.mark.parametrize("name", ["budget_failed.log", "budget_missing.log", "budget_garbled.log",
+                                  "budget_nan.log", "budget_twice.log"])
+def test_broken_log_fails(name):
+    with pytest.raises(bench.MeasureError):
+        bench.channel_figures(bench.parse(case(name)))
+
+
+def test_model_readings_come_back():
     log = fake_log(gain=(0.98, 0.99), offset=(0.002, -0.001), tau=(90e-12, 110e-12), delay=(140e-12, 160e-12))
     figures = bench.channel_figures(bench.parse(log))
     assert figures[0]["gain"] == pytest.approx(0.98, rel=1e-6)
@@ -40,36 +84,55 @@ def test_figures_recovered():
     assert figures[1]["delay"] == pytest.approx(160e-12, abs=1e-14)
 
 
-@pytest.mark.parametrize("order", [(0.003, -0.002), (-0.002, 0.003)])
-def test_offset_difference_sign(order, capsys, monkeypatch):
-    figures = bench.channel_figures(bench.parse(fake_log(offset=order)))
-    difference = figures[0]["offset"] - figures[1]["offset"]
-    assert difference == pytest.approx(order[0] - order[1], abs=1e-9)
-
-
-def test_failed_measure_fails():
-    # a failed channel-1 measure must never inherit channel 0's value
-    log = fake_log().replace("ramp_a_ch1", "xx_removed")
-    log += "Error: measure  ramp_a_ch1  find(AT) : out of interval\n meas tran ramp_a_ch1 failed!\n"
-    with pytest.raises(bench.MeasureError):
-        bench.parse(log)
-
-
-def test_missing_measure_fails():
-    log = "\n".join(line for line in fake_log().splitlines() if not line.startswith("step_cross_ch1"))
-    with pytest.raises(bench.MeasureError):
-        bench.parse(log)
-
-
-def test_garbled_measure_fails():
-    log = fake_log().replace("dc_pos_ch0          =  ", "dc_pos_ch0          =  nan")
-    with pytest.raises(bench.MeasureError):
-        bench.channel_figures(bench.parse(log))
-
-
 def test_dead_channel_fails():
     with pytest.raises(bench.MeasureError):
         bench.channel_figures(bench.parse(fake_log(gain=(1.0, 0.0))))
+
+
+def test_inverted_channel_fails():
+    with pytest.raises(bench.MeasureError):
+        bench.channel_figures(bench.parse(fake_log(gain=(1.0, -1.0))))
+
+
+def test_both_channels_see_the_same_input():
+    # level at every instant from 3 ns before to 1.5 ns after each read edge
+    points = bench.input_points()
+    reads = bench.read_samples()
+    for name, _, _ in bench.RUNS:
+        first, second = [sample for run, _, sample in reads if run == name]
+        for step in range(-30, 16):
+            offset = step * 0.1e-9
+            a = level(points, bench.FIRST + first * bench.PERIOD + offset)
+            b = level(points, bench.FIRST + second * bench.PERIOD + offset)
+            assert a == pytest.approx(b, abs=1e-9), f"{name} at {offset:.1e} s"
+    assert max(abs(value) for _, value in points) <= 0.5 + 1e-12
+
+
+def test_ramp_points_lie_on_the_triangle():
+    # around every read edge the source follows the run's own ramp
+    points = bench.input_points()
+    for name, _, sample in bench.read_samples():
+        _, direction, shift = bench.run_of(sample)
+        edge = bench.FIRST + sample * bench.PERIOD
+        for step in range(-15, 16):
+            offset = step * 0.1e-9
+            expected = direction * bench.SLOPE * (offset + shift)
+            assert level(points, edge + offset) == pytest.approx(expected, abs=1e-9), f"{name} at {offset:.1e} s"
+
+
+def test_read_samples_share_their_run():
+    # three samples before and one after lie in the read's run
+    for name, channel, sample in bench.read_samples():
+        assert sample % 2 == channel
+        for neighbour in range(sample - 3, sample + 2):
+            assert bench.run_of(neighbour)[0] == name
+
+
+def test_deck_measures_each_name_once():
+    text = bench.deck("header.spice", "cells.spice")
+    for name in bench.measure_names():
+        assert text.count(f"meas tran {name} ") == 1
+    assert len(bench.measure_names()) == 16
 
 
 def test_missing_environment_fails(monkeypatch):
@@ -86,6 +149,13 @@ def test_snr_flags_follow_the_floor(skew, expected):
     # 5 ps gives 63.0 dB and 30 ps gives 47.5 dB at 44.9 MHz
     assert spurs["snr_ok"] == expected
     assert spurs["snr_stretch_ok"] == expected
+
+
+def test_equal_instants_give_no_image():
+    # a channel 5 ps later and 5 ps slower samples at the same effective instant
+    figures = bench.channel_figures(bench.parse(fake_log(delay=(300e-12, 305e-12), tau=(60e-12, 65e-12))))
+    _, spurs = bench.spur_figures(figures, {})
+    assert spurs["image_model_dbc"] < -90
 
 
 def test_snr_flags_absent_without_the_floor():
