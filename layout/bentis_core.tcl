@@ -258,8 +258,8 @@ proc mim {w l upper lower} {
 }
 
 # draw one high-resistance poly resistor, ends and ring brought up on metal3
-proc res {l upper lower body} {
-    set cell [generate sky130_fd_pr__res_high_po_0p69 [dict create l $l viagr 100]]
+proc res {l upper lower body {model sky130_fd_pr__res_high_po_0p69}} {
+    set cell [generate $model [dict create l $l viagr 100]]
     set s [shape $cell]
     lassign [dict get $s ring] rl rb rr rt
     set x [expr {$::cursor + $::gap + 0.5 - $rl}]
@@ -454,6 +454,14 @@ proc rows {devices spec ports} {
     }
 }
 
+# name the other channel's copy of a net, trkn1 for trkn0, or nothing
+proc twin {net} {
+    if {[regexp {^([^01]*)([01])(.*)$} $net -> head digit tail]} {
+        return $head[expr {1 - $digit}]$tail
+    }
+    return ""
+}
+
 # start a row
 proc block {name} {
     puts "layout: drawing $name"
@@ -576,14 +584,34 @@ proc stack {name rows ports {order {}}} {
         }
     }
 
+    # find the span of each line, and where the other channel's copy of a net has its line
+    foreach net [array names found] {
+        set ys {}
+        foreach end $found($net) {
+            lappend ys [lindex $end 2]
+        }
+        set low($net) [tcl::mathfunc::min {*}$ys]
+        set high($net) [tcl::mathfunc::max {*}$ys]
+    }
+    foreach entry $lines {
+        set place([lindex $entry 0]) [lindex $entry 1]
+    }
+
     # join each row's ends on the lines
+    # The two channels' copies of a net get lines of equal span and ends of equal length,
+    # each end running on over the other copy's line.
     foreach entry $lines {
         lassign $entry net x line
-        set ys {}
+        set other [twin $net]
+        if {![info exists place($other)]} {
+            set other $net
+        }
+        set near [expr {min($x, $place($other))}]
+        set far [expr {max($x, $place($other))}]
         foreach end $found($net) {
             lassign $end side inset ye we
             if {$side eq "left"} {
-                rect m2 [expr {-$inset}] [expr {$ye - $we / 2.0}] [expr {$x + 0.2}] [expr {$ye + $we / 2.0}]
+                rect m2 [expr {-$inset}] [expr {$ye - $we / 2.0}] [expr {$far + 0.2}] [expr {$ye + $we / 2.0}]
                 via2 $x $ye
             } else {
                 # come in on metal4, because the left rows' metal2 may share the height
@@ -591,13 +619,12 @@ proc stack {name rows ports {order {}}} {
                 via2 $xe $ye
                 square m3 $xe $ye 0.6
                 via3 $xe $ye
-                rect m4 [expr {$x - 0.22}] [expr {$ye - 0.22}] $xe [expr {$ye + 0.22}]
+                rect m4 [expr {$near - 0.22}] [expr {$ye - 0.22}] $xe [expr {$ye + 0.22}]
                 via3 $x $ye
             }
-            lappend ys $ye
         }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set y1 [expr {min($low($net), $low($other)) - 0.2}]
+        set y2 [expr {max($high($net), $high($other)) + 0.2}]
         if {$net in $ports} {
             set y2 $top
             set ::ends($name,$net) [list $x $top $line m3]
@@ -682,21 +709,27 @@ set left {
     bentis_clkgen_runslave {xrun/xtgs/* xrun/xis/* xrun/xks/* xrun/xtks/*}
     bentis_clkgen_divmaster {xdiv/xtgm/* xdiv/xim/* xdiv/xkm/* xdiv/xtkm/*}
     bentis_clkgen_divslave {xdiv/xtgs/* xdiv/xis/* xdiv/xks/* xdiv/xtks/*}
+    bentis_clkgen_count {xnext/* xqb/* xqout/*}
 }
 
-# place the retiming gates and drivers of both channels side by side
+# give each channel its own copy of every row from the select gate on
+# A channel's net on a track beside another net of the other channel coupled the channels
+# unequally, which put 11 ps of skew at tt into the extracted core.
 set right {
-    bentis_clkgen_count {xnext/* xqb/* xqout/*}
     bentis_clkgen_select0 {xsn0/* xsel0/*}
     bentis_clkgen_select1 {xsn1/* xsel1/*}
-    bentis_clkgen_retime {xrt0/* xrt1/*}
-    bentis_clkgen_drive {xdt0/* xdt1/* xdb0a/* xdb1a/*}
-    bentis_clkgen_driveb {xdb0b/* xdb1b/* xnb0 xnb1}
+    bentis_clkgen_retime0 {xrt0/*}
+    bentis_clkgen_retime1 {xrt1/*}
+    bentis_clkgen_drive0 {xdt0/* xdb0a/*}
+    bentis_clkgen_drive1 {xdt1/* xdb1a/*}
+    bentis_clkgen_driveb0 {xdb0b/* xnb0}
+    bentis_clkgen_driveb1 {xdb1b/* xnb1}
 }
 rows $clkgen [concat $left $right] $ports
 
 # The track clocks leave in nested order in the middle of the lines, so that both channels
-# see equal routes, with vss between them so that neither couples into another.
+# see equal routes, with vss between them so that neither couples into another. The other
+# lines of the two channels lie in pairs, with a supply line on either side of each pair.
 set stacked {}
 foreach {row patterns} $left {
     lappend stacked [list $row {} left]
@@ -705,7 +738,7 @@ foreach {row patterns} $right {
     lappend stacked [list $row {} right]
 }
 stack bentis_clkgen $stacked $ports {vdd clk clkg clkd clkdb rst_n run xrun/masterb xdiv/masterb next qi
-    trk0b vss trk0 vss trk1 vss trk1b}
+    q qb vss trk0b vss trk0 vss trk1 vss trk1b vss trkm0 trkm1 vdd trkn0 trkn1 vss sel0 sel1 vdd}
 wrap bentis_clkgen $ports
 
 # draw the bootstrapped switch from its schematic
@@ -773,18 +806,25 @@ foreach name $onhold {
 tracks $ports
 wrap bentis_bootsw $ports
 
-# set the buffer sizes as width, length and fingers, then the zero resistor's length and the
-# compensation MIM's side
-# The followers and the fold sinks are split into interleaved segments, p n n p and so on.
-set follower {230 0.45 23}
-set cascode {20 0.3 2}
-set sink {300 1 25}
-set mirror {100 1 10}
-set shunt {5 0.6 1}
-set pullup {400 1 40}
+# set the buffer sizes as width, length and fingers, resistor lengths and MIM sides
+# The followers, cascodes, x-branch sources, sink resistors and pull-ups are split into
+# interleaved segments, p n n p and so on.
+# The cascodes are drawn in 10 um fingers, three times as many as the schematic's, to keep
+# their row as low as the others.
+set follower {400 0.45 40}
+set cascode {240 0.5 24}
+set source {300 1 30}
+set shunt {10 0.6 2}
+set pullup {1200 1 100}
+set sink 8.4
+set degeneration 7.5
 set zero 3
-set pole 14
+set pole 12
+set input 11.1
+set output 13.5
 set segments 4
+set wide sky130_fd_pr__res_high_po_2p85
+set medium sky130_fd_pr__res_high_po_1p41
 
 # split a device into segments of whole fingers
 proc parts {size count} {
@@ -810,8 +850,42 @@ proc interleave {model size count drain gate source body} {
     }
 }
 
-# draw the buffer rows: compensation and cascodes, fold sinks, followers, pull-ups
+# draw resistor units of both sides in the same interleaved order
+proc units {model l count upper lower body} {
+    for {set i 0} {$i < $count} {incr i} {
+        foreach side [expr {$i % 2 ? {n p} : {p n}}] {
+            res $l [string map "@ $side" $upper] [string map "@ $side" $lower] $body $model
+        }
+    }
+}
+
+# draw the buffer rows: pull-ups and output capacitors, x-branch sources, sink resistors and
+# cascodes, compensation, followers and input capacitors
 set exports {vdd vss vbn vbp vcas inp inn outp outn fp fn xp xn}
+lassign $pullup width length fingers
+foreach half {1 2} {
+    block bentis_fvf_pullup$half
+    interleave $lvt [list [expr {$width / 2.0}] $length [expr {$fingers / 2}]] 2 out@ vbp vdd vdd
+    if {$half == 2} {
+        foreach side {p n} {
+            mim $output $output out$side vss
+        }
+    }
+    tracks $exports
+}
+
+block bentis_fvf_source
+interleave $lvt $source $segments x@ vbn d@ vdd
+foreach side {p n} {
+    res $degeneration d$side vdd vss $medium
+}
+tracks $exports
+
+block bentis_fvf_fold
+units $wide $sink 4 f@ vss vss
+interleave $nfet $cascode $segments x@ vcas f@ vss
+tracks $exports
+
 block bentis_fvf_loop
 foreach side {p n} {
     mim $pole $pole z$side vss
@@ -822,29 +896,17 @@ foreach side {p n} {
 foreach side {p n} {
     mos $nfet {*}$shunt out$side x$side vss vss
 }
-foreach side {p n} {
-    mos $nfet {*}$cascode x$side vcas f$side vss
-}
-tracks $exports
-
-block bentis_fvf_sink
-interleave $nfet $sink $segments f@ vbn vss vss
 tracks $exports
 
 block bentis_fvf_follow
-foreach side {p n} {
-    mos $lvt {*}$mirror x$side vbp vdd vdd
-}
 interleave $lvt $follower $segments f@ in@ out@ out@
-tracks $exports
-
-block bentis_fvf_pullup
 foreach side {p n} {
-    mos $lvt {*}$pullup out$side vbp vdd vdd
+    mim $input $input in$side vss
 }
 tracks $exports
 
-stack bentis_fvf {bentis_fvf_pullup bentis_fvf_sink bentis_fvf_loop bentis_fvf_follow} {vdd vss inp inn outp outn vbn vbp vcas}
+stack bentis_fvf {bentis_fvf_pullup1 bentis_fvf_pullup2 bentis_fvf_source bentis_fvf_fold bentis_fvf_loop
+    bentis_fvf_follow} {vdd vss inp inn outp outn vbn vbp vcas}
 wrap bentis_fvf {vdd vss inp inn outp outn vbn vbp vcas}
 
 # stack the channel, buffer rows on the left of its lines, hold capacitors and switches on the right
@@ -853,7 +915,8 @@ wrap bentis_fvf {vdd vss inp inn outp outn vbn vbp vcas}
 hold bentis_hold 11 {dd pn np np pn dd}
 set ports {vdd vss inp inn outp outn holdp holdn trk trkb vbn vbp vcas}
 stack bentis_channel [list \
-    bentis_fvf_pullup bentis_fvf_sink bentis_fvf_loop {bentis_fvf_follow {inp holdp inn holdn}} \
+    bentis_fvf_pullup1 bentis_fvf_pullup2 bentis_fvf_source bentis_fvf_fold bentis_fvf_loop \
+    {bentis_fvf_follow {inp holdp inn holdn}} \
     {bentis_hold {} right} {bentis_bootsw {in inn inx inp out holdn} right} \
     {bentis_bootsw {in inp inx inn out holdp} right}] $ports \
     {fp fn xp xn vbn vbp vcas outp outn vdd trk vss trkb vss holdp vss holdn vss inp inn}
