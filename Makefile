@@ -8,7 +8,7 @@ CORNER ?= tt
 .PHONY: check test signoff interleave bench lock results
 
 # unit tests, then the whole sign-off
-check: test layout signoff
+check: test extract signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +44,13 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 	    ../../layout/bentis_core.tcl </dev/null >magic.log 2>&1; grep '^layout:' magic.log; \
 	    test -s bentis_core.gds || { grep -i error magic.log | tail -5; exit 1; }
+
+# the core's extracted netlist, its parallel fingers merged for simulation speed
+# A flat finger-by-finger netlist ran the budget session six times slower.
+.PHONY: extract
+extract: layout
+	signoff extract signoff/bentis_core.toml -D merged= --out build/signoff/extract --to build/extracted
+	$(PYTHON) layout/merge_fingers.py build/extracted/bentis_core.spice build/extracted/bentis_core_merged.spice
 
 # the picture in doc/ from the built layout
 layout-png:

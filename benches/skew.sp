@@ -114,19 +114,21 @@ xsar1n out1n 0 acquire1 reset1 residuen bentis_sar_load
 .control
 set num_threads=1
 save v(hold0p) v(hold0n) v(hold1p) v(hold1n)
-tran 3.62n 181n
+tran 3.62n 191n
 let hold0 = v(hold0p) - v(hold0n)
 let hold1 = v(hold1p) - v(hold1n)
 
-* held level 0.8 ns after each sampling edge, before the SAR connects
-meas tran rise_early_ch0 find hold0 at=50.825n
-meas tran rise_early_ch1 find hold1 at=60.825n
-meas tran fall_early_ch0 find hold0 at=90.825n
-meas tran fall_early_ch1 find hold1 at=100.825n
-meas tran fall_late_ch0 find hold0 at=130.825n
-meas tran fall_late_ch1 find hold1 at=140.825n
-meas tran rise_late_ch0 find hold0 at=170.825n
-meas tran rise_late_ch1 find hold1 at=180.825n
+* held level 9.8 ns after each sampling edge
+* The extracted core's switch opens up to 0.9 ns after the edge at ss, so the
+* level is read once the SAR has connected and the buffer has recovered.
+meas tran rise_early_ch0 find hold0 at=59.825n
+meas tran rise_early_ch1 find hold1 at=69.825n
+meas tran fall_early_ch0 find hold0 at=99.825n
+meas tran fall_early_ch1 find hold1 at=109.825n
+meas tran fall_late_ch0 find hold0 at=139.825n
+meas tran fall_late_ch1 find hold1 at=149.825n
+meas tran rise_late_ch0 find hold0 at=179.825n
+meas tran rise_late_ch1 find hold1 at=189.825n
 
 * effective sampling instant of each channel
 * A held level is offset + gain * direction * 0.2 V/ns * (instant + shift),

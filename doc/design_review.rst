@@ -244,3 +244,152 @@ runts, a wrong first channel (the aperture row catches it), the first track
 phase after release, overlap of the two SAR switches, the buffer's recovery
 from the residue, the image and power budgets, stability with the SAR switch
 open, and the CPU time of the longest run.
+
+Review of the first cut
+-----------------------
+
+The first whole-circuit cut was read as netlists and waveforms and run again
+from a fresh clone. Its findings and what the design now carries:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The kit's poly resistors were said to make no noise in ``.noise``, so
+       the buffer's zero resistors would have been silent and the noise
+       estimate optimistic.
+     - high
+     - The case does not hold in the models that every testbench runs (the
+       kit's combined continuous models): a lone ``res_high_po_0p69`` of
+       l = 3 reads 1938.6 ohm and 5.6688 nV/rtHz, exactly 4kTR, and so do
+       the 1p41 and 2p85 types at tt, ss_hot and ff_cold. Adding a copy of
+       4kT/R would count it twice, so none is added. The noise testbench
+       reads one lone resistor of each poly type that the cells use and
+       fails the run if any is more than 1 % off 4kTR.
+     - ``noise`` (``poly_noise_ratio``), ``tests/test_noise_total.py``
+   * - V2
+     - At ff_hot the buffer limited the channel (SFDR 57.0 dBc), and the
+       folding node's lack of headroom put the sink in weak inversion, which
+       gave most of the 276.9 uV noise.
+     - high
+     - Buffer redesigned: the folding sink is four poly resistors, the
+       cascode's gate comes from a replica of the folding node, the x-branch
+       source is degenerated, and MIM capacitors of 0.25 pF and 0.37 pF sit
+       at each input and output. Noise 178.6 uV, SFDR 62.07 dBc worst, phase
+       margin 73.8 deg worst, saturation margin 89.4 mV worst (schematic).
+       The changed topology was reviewed first (B1 to B4 below).
+     - ``interleave``, ``noise``, ``buffer_dc``, ``stability`` at every corner
+   * - V3
+     - The budget bench read a skew that was not there (-61.6 dBc with
+       nominal devices against -101 dBc in the interleave record), because
+       channel 1 read the ramp 0.1 V higher than channel 0.
+     - high
+     - The input is a triangle that repeats with the 10 ns sample period, so
+       both channels sample the same level and slope, rising and falling,
+       early and late, which cancels offset and even-order curvature. With
+       nominal devices the budget gives -94.4 dBc at tt against -108.3 dBc
+       from the interleave record (both under -80 dBc), and -108.7 against
+       -109.8 dBc at ss_cold. The error budget's sign of the sampling
+       instant was also corrected: a later sampling instant leads the
+       signal, so it partly cancels the track-mode lag.
+     - ``tests/test_budget_bench.py``, ``tests/test_budget.py``; the
+       comparison runs are named in the design notes
+   * - V4
+     - The overstress figures came from a scratch script outside the
+       project.
+     - medium
+     - The ``overstress`` testbench measures every terminal pair of every
+       switch and track-clock driver device, at every corner, as the
+       project's ``overstress`` row. It still misses (best -80.7 mV at
+       ff_hot, worst -116.5 mV at ss_cold on the schematic) and stands in
+       ``signoff/pending``.
+     - ``overstress`` row
+   * - V5
+     - CI took 116 CPU-minutes before any extracted run, mostly in budget
+       sessions of about 36 s.
+     - medium
+     - The budget session was not shortened: the equal-level stimulus needs
+       six-sample runs and fine steps near the read edges to reach 1e-4 in
+       gain, so it stays at about 30 s. The extracted core's flat netlist
+       made each session six times slower (174 s against 29 s); its equal
+       parallel fingers are now merged into single devices of multiplicity
+       m before simulation, which brings the session back to 29 s with
+       readings within 40 uV of the unmerged netlist.
+     - CI log (wall and CPU time of every configuration)
+   * - V6
+     - The stability testbench reads the shunt's gm by device name, which
+       the extracted netlist does not keep.
+     - medium
+     - The ``ringing`` testbench kicks each buffer output with about 1 mV
+       of charge in hold, with the SAR loads connected, and reads the ratio
+       of successive extrema past the settled level. That ratio is set by
+       the loop's complex pole pair alone, and is 8.8 % for a two-pole loop
+       with 60 degrees of phase margin, which is the row's limit.
+     - ``buffer_ringing`` row
+   * - V7
+     - ``model/`` held the bench post-scripts beside the error budget.
+     - low
+     - New post-scripts sit beside their testbenches (``benches/``). The
+       older ones have not moved yet and are listed with the error budget's
+       remaining work in ``signoff/pending``.
+     - none needed
+
+Review of the buffer redesign
+-----------------------------
+
+The redesigned buffer (resistor sink, replica bias, degenerated x branch,
+input and output capacitors) was read before it was built by a reviewer who
+had no part in it and read only the specification, the buffer's part of the
+plan and the changed plan. The reviewer simulated scratch testbenches built
+from the plan's device table, with idealised reference currents and an ideal
+switch in place of the bootstrapped one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The plan's noise figure looked as if 4kT/R had been added to kit
+       resistors that already carry it (155 uV of buffer noise against the
+       plan's 170 uV).
+     - low
+     - No copy of the resistor noise is added (see V1). The built design
+       reads 159.6 uV of buffer noise and 178.6 uV in total at tt.
+     - ``noise``
+   * - B2
+     - Recovery from the SAR residue at ss_cold leaves only 0.4 ns of timing
+       margin, and any cut of the shunt current below about 190 uA misses
+       0.5 mV at the read instant (1.38 mV at 149 uA).
+     - medium
+     - The shunt stays at 200 uA at tt. The residue error of the built
+       design is 0.24 mV at ss_cold in a single-channel scratch testbench.
+       No own row for the residue was added; the interleaved SINAD at every
+       corner carries it.
+     - ``interleave`` (``function_corners``)
+   * - B3
+     - With 166 fF of extracted wiring on each hold node and the 0.25 pF
+       input capacitor, the track bandwidth at ss_hot falls to about
+       1.08 GHz, 8 % above the limit.
+     - low
+     - The input capacitor was not enlarged. The row is judged on the
+       extracted core at every corner.
+     - ``track_bandwidth``
+   * - B4
+     - The buffer's noise reaches the hold node through the follower's
+       gate-source capacitance while tracking and is sampled with it, about
+       26.5 uV differential at tt, which the hold-mode estimate leaves out.
+     - low
+     - Not added to the estimate yet. Added in quadrature it moves 178.6 uV
+       to about 180.6 uV.
+     - listed in ``signoff/pending`` with the noise estimate
