@@ -51,8 +51,15 @@ echo "race_ps = $&race_ps"
 * holding channel's track clock, during reset and between its track phases
 meas tran runt_reset0 max v(trk0) from=1n to=34.5n
 meas tran runt_reset1 max v(trk1) from=1n to=44.5n
-meas tran runt_hold0 max v(trk0) from=40.6n to=54.5n
-meas tran runt_hold1 max v(trk1) from=50.6n to=64.5n
+* The hold windows open once each channel's own sampling edge has passed 10 %
+* of the supply, because the drawn spine delays that edge by up to 0.9 ns.
+let tenth = v(vdd)[0]/10
+meas tran done0 when v(trk0)=$&tenth fall=1 from=36n
+meas tran done1 when v(trk1)=$&tenth fall=1 from=46n
+let open0 = done0 + 0.3e-9
+let open1 = done1 + 0.3e-9
+meas tran runt_hold0 max v(trk0) from=$&open0 to=54.5n
+meas tran runt_hold1 max v(trk1) from=$&open1 to=64.5n
 let runt = runt_reset0
 if runt_reset1 > runt
   let runt = runt_reset1

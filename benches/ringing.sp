@@ -41,7 +41,7 @@ xkick1n kick1n out1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .control
 set num_threads=1
 save v(out0p) v(out0n) v(out1p) v(out1n)
-tran 5p 280n 190n 5p
+tran 20p 280n 190n 20p
 
 * hand the outputs to the post-script
 linearize v(out0p) v(out0n) v(out1p) v(out1n)

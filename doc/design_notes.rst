@@ -358,6 +358,36 @@ A second GDS write dropped an implant
    Writing GDS twice in one Magic session lost the poly resistor's implant,
    and the resistor extracted as plain poly. The script writes one GDS.
 
+The first drawn core had 8 to 16 ps of skew
+   The track clocks themselves had equal loads, but the nets that drive
+   them did not: trkn0 ran beside trkm1 (4.0 fF) while trkn1 ran beside trkm0
+   (0.4 fF), and sel0 ran beside the gate clock node (3.5 fF against 0.2 fF).
+   The extracted core read -11.3 ps at tt and -15.8 ps at ss_hot
+   (``core_skew``). Each channel now has its own retiming and driver rows,
+   and the two channels' copies of each net run on adjacent lines of equal
+   span with supply lines between the pairs. The remaining load differences
+   are 0.1 to 0.3 fF, and the skew reads -0.34 ps at tt and -0.73 ps at
+   ss_hot. The separate rows cost area (95,048 to 113,150 um2 before the
+   buffer was redrawn) and about 33 ps of clock-to-sample delay.
+
+The skew was read before the switch had opened
+   The skew testbench read the hold nodes 0.8 ns after each edge. On the
+   extracted core at ss the switch opens up to 0.9 ns after the edge, so both
+   channels read a still-tracking node, and a planted 600 um detour on trk1b
+   moved the skew by only 0.3 ps at ss_cold. The hold nodes are now read
+   9.8 ns after the edge, once the SAR has connected and the buffer has
+   recovered.
+
+The drawn clock path is slower than the aperture row allows
+   The aperture delay from the fundamental's phase is 533.8 ps at tt and
+   821.5 ps at ss_cold on the extracted core, against 500 ps (364 ps worst on
+   the schematic). The spine's long lines load the small delay inverters and
+   flip-flops (70 fF on clkdb) and the track-clock drivers. At ss_cold the
+   sampling instant is 823 ps after the clock edge, only 180 ps before the SAR
+   connects. No attempt has been made yet. A compact spine and stronger
+   track-clock drivers are the next step, and the row stays in
+   ``signoff/pending``.
+
 The extracted core simulated six times slower
    Magic extracts every finger as a device of its own (646 fingers against
    156 transistors in the schematic), and one budget session took 174 s
@@ -365,7 +395,17 @@ The extracted core simulated six times slower
    multiplicity m before simulation (``make extract``), which gave 29 s and
    readings within 40 uV of the unmerged netlist. A merge into one wide
    device with nf fingers picked a model bin whose mobility goes negative at
-   temperature, so each finger keeps its width.
+   temperature for a logic size (w=6 nf=3 at l=0.15).
+
+Merged fingers shared one mismatch draw
+   With every finger group merged into a device of multiplicity m, the first
+   whole signoff on the extracted core read the offset difference at
+   22.7 mV (3 sigma of 40 samples at tt) against 6 mV on the schematic,
+   because copies made with m share one finger's mismatch draw. Analog
+   fingers (3 um and wider) now fold into one device of nf fingers, as the
+   schematic draws them, which gave 8.3 mV over a 6-sample check. Logic
+   fingers stay merged with m, because left apart they made a budget session
+   five times slower, so the clock path's timing mismatch reads high.
 
 Clock generator
 ---------------

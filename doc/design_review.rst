@@ -317,10 +317,16 @@ from a fresh clone. Its findings and what the design now carries:
      - The budget session was not shortened: the equal-level stimulus needs
        six-sample runs and fine steps near the read edges to reach 1e-4 in
        gain, so it stays at about 30 s. The extracted core's flat netlist
-       made each session six times slower (174 s against 29 s); its equal
-       parallel fingers are now merged into single devices of multiplicity
-       m before simulation, which brings the session back to 29 s with
-       readings within 40 uV of the unmerged netlist.
+       made each session six times slower (174 s against 29 s). Its equal
+       parallel fingers are now merged before simulation: analog fingers
+       fold into one device of nf fingers, as the schematic draws them, and
+       logic fingers into one device of multiplicity m. A merge into m alone
+       gave the same readings within 40 uV and 29 s a session, but copies
+       made with m share one finger's mismatch draw, which read the offset
+       difference at 22.7 mV (3 sigma). The logic's timing mismatch still
+       reads high for that reason. The whole signoff of both configurations
+       is still above 150 CPU-minutes (155 for ``signoff/bentis.toml`` alone
+       in the first run on the extracted core).
      - CI log (wall and CPU time of every configuration)
    * - V6
      - The stability testbench reads the shunt's gm by device name, which

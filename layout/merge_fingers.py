@@ -6,6 +6,7 @@ import sys
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 AREAS = ("ad", "as", "pd", "ps")
+FOLD_WIDTH = 3.0
 
 
 class NetlistError(Exception):
@@ -35,9 +36,13 @@ def parse_device(line):
 
 
 def merge(lines):
-    # equal fingers on the same gate, bulk and channel ends become one device of multiplicity m
-    # The kit's bins follow the finger width, so each finger keeps its own width and the
-    # junction areas are the fingers' mean, which keeps their total.
+    # equal fingers on the same gate, bulk and channel ends become one device
+    # Analog fingers (FOLD_WIDTH and wider) fold into nf fingers, as the schematic draws them, so
+    # that the mismatch is drawn for the device's whole area. Logic fingers become one device
+    # of multiplicity m with the fingers' mean junction areas: the kit's bins fail for some
+    # narrow folded sizes (w=6 nf=3 at l=0.15 stops on a negative mobility), and left apart they
+    # made a budget session five times slower. Copies made with m share one finger's mismatch
+    # draw, so the logic's timing mismatch reads high.
     groups = {}
     kept = []
     for line in lines:
@@ -64,10 +69,15 @@ def merge(lines):
         model, gate, bulk, ends, length, width = item
         group = groups[item]
         fingers = group["fingers"]
-        mean = {key: sum(finger[key] for finger in fingers) / len(fingers) for key in AREAS}
+        count = len(fingers)
+        if width >= FOLD_WIDTH:
+            area = {key: sum(finger[key] for finger in fingers) for key in AREAS}
+            size = f"w={width * count:.6g} l={length:.6g} nf={count}"
+        else:
+            area = {key: sum(finger[key] for finger in fingers) / count for key in AREAS}
+            size = f"w={width:.6g} l={length:.6g} m={count}"
         merged.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
-                      f"ad={mean['ad']:.6g} pd={mean['pd']:.6g} as={mean['as']:.6g} ps={mean['ps']:.6g} "
-                      f"w={width:.6g} l={length:.6g} m={len(fingers)}\n")
+                      f"ad={area['ad']:.6g} pd={area['pd']:.6g} as={area['as']:.6g} ps={area['ps']:.6g} {size}\n")
     fingers = sum(len(group["fingers"]) for group in groups.values())
     return merged, fingers, len(groups)
 

@@ -23,8 +23,9 @@ the divider.
 ```
 
 The circuit is hand-written SPICE from kit devices, one block a file in
-`spice/`. The plain ngspice testbenches are in `benches/`, and the
-post-scripts that turn their records into figures are in `model/`.
+`spice/`. The plain ngspice testbenches are in `benches/`, with the newer
+post-scripts beside them. The older post-scripts and the interleaving error
+budget are in `model/`.
 
 ## Results
 
@@ -56,19 +57,31 @@ Every figure below comes from one `signoff run signoff/bentis.toml` of commit 28
 | Largest excursion of the holding channel's track clock | at most 100 | 1.4693 | mV | ff_hot | 0.74644 | 1.4693 | met on the schematic |
 <!-- results end -->
 
+The core (phase generator, both channels' switches, hold capacitors and
+buffers) is drawn, and every whole-circuit testbench simulates its extracted
+netlist with the bias block on its schematic, which is why signoff labels
+those rows as schematic. The buffer's own testbenches (`buffer_dc`,
+`stability`, `noise`) run on its schematic, and `buffer_ringing` shows the
+drawn buffer's stability on the extracted core. The drawn core is
+150,000 um2 (`bentis_core.area_um2`), and its own configuration,
+`signoff/bentis_core.toml`, checks DRC, LVS and the systematic skew between
+the channels.
+
+![Core layout](doc/layout.png)
+
 Rows that are not met yet, and the parts of the design that are not built
 yet, stand in `signoff/pending` with their reasons, which every signoff run
-prints. The output noise misses its limit (276.9 uV against 200 uV at tt),
-and the six attempts to lower it are recorded in the design notes. The core is
-not drawn yet, so every figure is from the schematic. The sequencer, the
-error budget's agreement with the whole circuit, the planted faults and the
-datasheet are not built yet.
+prints. The overstress row misses at every corner, and its six recorded
+attempts are in the design notes. The aperture row misses on the extracted
+core, because the drawn clock spine is slower than the schematic's estimate.
+The sequencer, the error budget's agreement with the whole circuit, the
+model's and the logic's planted faults and the datasheet are not built yet.
 
 ## Use
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Python 3 with NumPy and
-pytest, and the sign-off tool `signoff`, which the project needs and does not
-provide. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Python 3 with
+NumPy and pytest, and the sign-off tool `signoff`, which the project needs and
+does not provide. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 Run the main job, the interleaved record at the typical corner:
@@ -86,6 +99,10 @@ make check
 
 `make bench BENCH=clkgen CORNER=ss_cold` runs any one testbench at one corner,
 and `make results` writes the table above from the last `signoff run`.
+`make layout` draws the core with Magic from `layout/bentis_core.tcl`, and
+`make extract` extracts it and merges its equal parallel fingers into single
+devices, which the testbenches then simulate. `make layout-png` redraws the
+picture above.
 `.ci/run` installs the Python packages into `build/venv` and then runs
 `make check`.
 
@@ -97,12 +114,16 @@ and `make results` writes the table above from the last `signoff run`.
 | Bootstrapped switch | `spice/bentis_bootsw.spice` | vdd vss in inx out trk trkb |
 | Folded FVF buffer | `spice/bentis_fvf.spice` | vdd vss inp inn outp outn vbn vbp vcas |
 | Bias | `spice/bentis_bias.spice` | vdd vss en ibias vbn vbp vcas |
-| Channel | `spice/bentis_channel.spice` | vdd vss inp inn outp outn trk trkb vbn vbp vcas |
-| Core | `spice/bentis_core.spice` | vdd vss clk rst_n inp inn out0p out0n out1p out1n vbn vbp vcas q |
+| Channel | `spice/bentis_channel.spice` | vdd vss inp inn outp outn holdp holdn trk trkb vbn vbp vcas |
+| Core | `spice/bentis_core.spice`, drawn by `layout/bentis_core.tcl` | vdd vss clk rst_n inp inn out0p out0n out1p out1n vbn vbp vcas q hold0p hold0n hold1p hold1n trk0 trk0b trk1 trk1b |
 | Top level | `spice/bentis_top.spice` | vdd vss clk en rst_n ibias inp inn out0p out0n out1p out1n q |
 
-Estimated wire loads sit in `spice/bentis_wires.spice` on inner nets of the
-instance `xtop`, so every whole-circuit testbench names its instance `xtop`.
+The hold nodes and track clocks are ports of the core, so that LVS checks them
+and the testbenches probe the same names on the schematic and the extracted
+netlist. Testbenches that probe nets inside the core (`clkgen`, `overstress`)
+place the core and the bias directly. The others name the top-level instance
+`xtop`, and `spice/bentis_wires.spice` adds the estimated wire loads of the
+bias lines between the bias and the core.
 
 ## Timing
 
@@ -120,6 +141,26 @@ opens it 10.3 ns after that edge. While it converts, its capacitor is held at
 a residue at the far end of the output swing (0.70 V on the p side, 1.20 V on
 the n side). Every testbench reads the SAR capacitor 0.1 ns before its switch
 opens.
+
+## Buffer
+
+Each side of the buffer is a folded flipped-voltage follower. The lvt pfet
+follower has its n-well on its source (the output) and its drain at the
+folding node, which four poly resistor units sink to vss. A common-gate nfet
+folds that node into the loop's high-impedance node, which drives an nfet
+shunt at the output, and a pfet pull-up sources the output. The bias sets the
+cascode's gate (vcas) from a replica of the folding node over one resistor
+unit, so every sink carries four times the replica current at any resistor
+corner. vbp biases the pull-ups. vbn biases the x-branch pfets, which are
+degenerated by 2 kohm to keep their noise out of the loop. A 0.25 pF MIM
+capacitor at each input dilutes the follower's gate-source capacitance at the
+hold node, and a 0.37 pF one at each output lowers the output node's noise.
+
+| Bias line | Drives | Set by |
+|---|---|---|
+| vbp | output pull-ups | 200 uA pfet diode |
+| vbn | x-branch pfets | degenerated pfet diode, 150 uA |
+| vcas | common-gate nfets | replica of the folding node, 137.5 uA |
 
 ## Documents
 
