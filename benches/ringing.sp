@@ -28,20 +28,24 @@ xtop vdd 0 clk en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top
 
 .include $ROOT/benches/sar_static.spice
 
-* charge kicks into each output, about 1 mV each
+* charge kicks into each output through 1 kohm, about 1 mV each
 vkick0p kick0p 0 pwl(0 0 200n 0 200.05n 0.2)
 vkick0n kick0n 0 pwl(0 0 220n 0 220.05n 0.2)
 vkick1p kick1p 0 pwl(0 0 240n 0 240.05n 0.2)
 vkick1n kick1n 0 pwl(0 0 260n 0 260.05n 0.2)
-xkick0p kick0p out0p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xkick0n kick0n out0n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xkick1p kick1p out1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xkick1n kick1n out1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+rkick0p kick0p drive0p 1k
+rkick0n kick0n drive0n 1k
+rkick1p kick1p drive1p 1k
+rkick1n kick1n drive1n 1k
+xkick0p drive0p out0p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkick0n drive0n out0n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkick1p drive1p out1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xkick1n drive1n out1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
 set num_threads=1
 save v(out0p) v(out0n) v(out1p) v(out1n)
-tran 20p 280n 190n 20p
+tran 10p 280n 190n 10p
 
 * hand the outputs to the post-script
 linearize v(out0p) v(out0n) v(out1p) v(out1n)
