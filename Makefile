@@ -4,11 +4,12 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bentis.toml
 CORNER ?= tt
+JOBS ?= 2
 
 .PHONY: check test signoff interleave bench lock results
 
 # unit tests, then the whole sign-off
-check: test extract signoff
+check: test extract build/seq/bentis_seq.vvp signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -32,9 +33,28 @@ bench:
 lock:
 	signoff lock
 
+# the error budget's predicted image for every tt sample, the record that the
+# budget bench's agreement figure compares against (model/budget_sweep.csv)
+.PHONY: budget-sweep
+# The sim exits non-zero because the agreement row has nothing to read during the
+# sweep, so its status is left to the record's writer, which fails on any missing sample.
+budget-sweep:
+	-BENTIS_BUDGET_SWEEP=1 signoff sim $(CONFIG) budget --corner tt --samples 40 -j $(JOBS) --out build/budget-sweep
+	$(PYTHON) benches/budget_sweep.py build/budget-sweep/spec/budget 40 model/budget_sweep.csv
+
 # write the README's results table from the last signoff run
 results:
-	$(PYTHON) doc/results.py build/signoff/bentis README.md
+	$(PYTHON) doc/results.py build/signoff/bentis README.md doc/datasheet.rst
+
+# the datasheet's plots from the last signoff run (needs matplotlib)
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py build/signoff/bentis/spec "signoff run of commit $$(git rev-parse --short HEAD)"
+
+# the sequencer compiled for Icarus, which the whole-circuit benches run through d_cosim
+build/seq/bentis_seq.vvp: rtl/bentis_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
 
 # the core's layout from the kit's device generators (Magic in batch)
 # Stale cells would be read back in place of new ones, so the folder starts empty.

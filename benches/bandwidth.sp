@@ -38,6 +38,7 @@ save v(xtop.hold0p) v(xtop.hold0n) v(xtop.hold1p) v(xtop.hold1n)
 tran 2p 160n 100n 5p
 let hold0 = v(xtop.hold0p) - v(xtop.hold0n)
 let hold1 = v(xtop.hold1p) - v(xtop.hold1n)
+wrdata track_step.txt hold0 hold1
 
 * time constant from the 63 % point of each step
 meas tran before0 find hold0 at=119.9n

@@ -26,15 +26,15 @@ cw_vcas vcas 0 50f
 
 .control
 set num_threads=1
-save v(xcore.xclk.clkg) v(xcore.xclk.sel0) v(xcore.xclk.sel1) v(trk0) v(trk1) v(vdd)
+save v(clk) v(xcore.xclk.sel0) v(xcore.xclk.sel1) v(trk0) v(trk1) v(vdd)
 tran 10p 100n
 let half = v(vdd)[0]/2
 
-* clkg falling to a select line moving, two edges of each kind
-meas tran race_a trig v(xcore.xclk.clkg) val=$&half fall=4 targ v(xcore.xclk.sel0) val=$&half fall=1
-meas tran race_b trig v(xcore.xclk.clkg) val=$&half fall=4 targ v(xcore.xclk.sel1) val=$&half rise=1
-meas tran race_c trig v(xcore.xclk.clkg) val=$&half fall=5 targ v(xcore.xclk.sel1) val=$&half fall=1
-meas tran race_d trig v(xcore.xclk.clkg) val=$&half fall=5 targ v(xcore.xclk.sel0) val=$&half rise=2
+* clk falling at the retiming gates to a select line moving, two edges of each kind
+meas tran race_a trig v(clk) val=$&half fall=4 targ v(xcore.xclk.sel0) val=$&half fall=1
+meas tran race_b trig v(clk) val=$&half fall=4 targ v(xcore.xclk.sel1) val=$&half rise=1
+meas tran race_c trig v(clk) val=$&half fall=5 targ v(xcore.xclk.sel1) val=$&half fall=1
+meas tran race_d trig v(clk) val=$&half fall=5 targ v(xcore.xclk.sel0) val=$&half rise=2
 let race = race_a
 if race_b < race
   let race = race_b

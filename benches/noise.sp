@@ -57,6 +57,10 @@ echo "hold_cap_ff = $&hold_cap_ff"
 * buffer noise of each channel, 1 kHz to 10 GHz
 noise v(out0p,out0n) vmid dec 20 1k 10g
 set noiseplot = $curplot
+* keep channel 0's density for the datasheet
+setplot previous
+wrdata noise_density.txt onoise_spectrum
+setplot $noiseplot
 let buffer0 = {$noiseplot}.onoise_total*1e6
 echo "buffer_noise_uv = $&buffer0"
 noise v(out1p,out1n) vmid dec 20 1k 10g

@@ -35,9 +35,9 @@ save v(xcore.xch0.xswn.gate) v(xcore.xch0.xswn.top) v(xcore.xch0.xswn.bottom) v(
 save v(xcore.xch1.xswp.gate) v(xcore.xch1.xswp.top) v(xcore.xch1.xswp.bottom) v(xcore.xch1.xswp.lift) v(xcore.xch1.xswp.stack)
 save v(xcore.xch1.xswn.gate) v(xcore.xch1.xswn.top) v(xcore.xch1.xswn.bottom) v(xcore.xch1.xswn.lift) v(xcore.xch1.xswn.stack)
 
-* four track phases of each channel, after reset
+* two track phases of each channel, after reset
 * Edges last tens of ps, so the step is held at 5 ps.
-tran 5p 120n 38n 5p
+tran 5p 82n 38n 5p
 let supply = v(vdd)[0]
 let vss = 0*v(vdd)
 

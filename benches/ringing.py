@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 # kick instants of out0p, out0n, out1p, out1n, and the time each settles in
-KICKS = (200e-9, 220e-9, 240e-9, 260e-9)
+KICKS = (90e-9, 110e-9, 130e-9, 150e-9)
 SETTLE = 19e-9
 
 # a response that crosses the settled level by less than this share of its kick does not ring

@@ -29,10 +29,10 @@ xtop vdd 0 clk en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top
 .include $ROOT/benches/sar_static.spice
 
 * charge kicks into each output through 1 kohm, about 1 mV each
-vkick0p kick0p 0 pwl(0 0 200n 0 200.05n 0.2)
-vkick0n kick0n 0 pwl(0 0 220n 0 220.05n 0.2)
-vkick1p kick1p 0 pwl(0 0 240n 0 240.05n 0.2)
-vkick1n kick1n 0 pwl(0 0 260n 0 260.05n 0.2)
+vkick0p kick0p 0 pwl(0 0 90n 0 90.05n 0.2)
+vkick0n kick0n 0 pwl(0 0 110n 0 110.05n 0.2)
+vkick1p kick1p 0 pwl(0 0 130n 0 130.05n 0.2)
+vkick1n kick1n 0 pwl(0 0 150n 0 150.05n 0.2)
 rkick0p kick0p drive0p 1k
 rkick0n kick0n drive0n 1k
 rkick1p kick1p drive1p 1k
@@ -45,7 +45,7 @@ xkick1n drive1n out1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .control
 set num_threads=1
 save v(out0p) v(out0n) v(out1p) v(out1n)
-tran 10p 280n 190n 10p
+tran 10p 170n 80n 10p
 
 * hand the outputs to the post-script
 linearize v(out0p) v(out0n) v(out1p) v(out1n)

@@ -345,6 +345,16 @@ Earlier samples left a trace in each reading
    (ss_cold) apart. The runs are six samples long and the middle two are
    read.
 
+The model's agreement is read on one sample
+   ``make budget-sweep`` records the predicted image of every tt sample in
+   ``model/budget_sweep.csv`` (-102.999 dBc with nominal devices, -62.82 dBc
+   at worst, in sample 34). On that sample the budget bench also runs the
+   interleaved record with the same header, so the same mismatch draws: the
+   threshold shifts of two devices printed by an operating point of each
+   deck agreed to every digit. The budget read -62.82 dBc and the transient
+   -63.53 dBc, 0.72 dB apart, in a run of ``benches/budget_session.py`` on
+   that sample outside signoff (453 s of CPU, most of it the transient).
+
 Layout
 ------
 
@@ -379,14 +389,35 @@ The skew was read before the switch had opened
    recovered.
 
 The drawn clock path is slower than the aperture row allows
-   The aperture delay from the fundamental's phase is 533.8 ps at tt and
+   The aperture delay from the fundamental's phase was 533.8 ps at tt and
    821.5 ps at ss_cold on the extracted core, against 500 ps (364 ps worst on
-   the schematic). The spine's long lines load the small delay inverters and
-   flip-flops (70 fF on clkdb) and the track-clock drivers. At ss_cold the
-   sampling instant is 823 ps after the clock edge, only 180 ps before the SAR
-   connects. No attempt has been made yet. A compact spine and stronger
-   track-clock drivers are the next step, and the row stays in
-   ``signoff/pending``.
+   the schematic). At ss_cold the stage delays from the clock source to the
+   switch gate were 102, 84, 214, 169, 269 and 118 ps (clkb, clkg, trkn, trkm,
+   trkb, gate), 956 ps in all against 394 ps on the schematic, because the
+   extraction adds 53 fF on trkn, 126 fF on trkb and 137 fF on trk, and the
+   drivers had been sized for the estimated wire loads. Two attempts were
+   made, each an ``interleave`` run at ss_cold on the extracted core.
+
+   * Stronger drivers (NAND 8/8 um, trk driver 8/12, trkm 6/6, trkb driver
+     6/18, clock buffer 4/8 then 12/24) gave 514.3 ps. The path was 635 ps,
+     and the clock buffer's two stages still took 159 ps of it.
+   * The retiming gates now take clk from the port, and the clock buffer only
+     clocks the flip-flops, so the sampling path is three gates long. This
+     gave 383.3 ps (23 % margin), with 2608 ps of race margin at ss_cold and
+     1201 ps at ff_cold. The clk port now carries about 0.1 pF, and the
+     sampling edge has the slope of the incoming clock.
+
+The extracted wiring cost the track bandwidth
+   The track bandwidth was 0.902 GHz at ss_hot on the extracted core, against
+   1 GHz (1.173 GHz on the schematic). Each hold node carries 217 fF of
+   wiring, and each switch's gate and bootstrap top plate carry 34 fF and
+   50 fF, which share the bootstrap capacitor's charge and lower the gate
+   drive. Two attempts were made, each a ``bandwidth`` run at ss_hot on the
+   extracted core.
+
+   * A 0.73 pF bootstrap capacitor (19 um MIM, was 0.46 pF) gave 0.998 GHz.
+   * A 36 um switch and dummy (was 30 um), with that capacitor, gave
+     1.097 GHz (10 % margin).
 
 The extracted core simulated six times slower
    Magic extracts every finger as a device of its own (646 fingers against
@@ -405,7 +436,13 @@ Merged fingers shared one mismatch draw
    fingers (3 um and wider) now fold into one device of nf fingers, as the
    schematic draws them, which gave 8.3 mV over a 6-sample check. Logic
    fingers stay merged with m, because left apart they made a budget session
-   five times slower, so the clock path's timing mismatch reads high.
+   five times slower. With m alone the clock path's timing mismatch read
+   high, and the mismatch SNR at ss_cold fell to 36 of 40 samples. The kit's
+   FET models divide their mismatch draw by the square root of their mult
+   parameter, so each merged logic device now carries mult equal to m. Over
+   60 copies of a 2 um nfet merged four times, the threshold shift scattered
+   by 4.9 mV with mult against 11.7 mV without it and 4.0 mV for one 8 um
+   device of four fingers (a scratch deck, tt).
 
 Clock generator
 ---------------
@@ -415,6 +452,35 @@ A channel tracked before reset was taken
    falling edge, and in the first simulation channel 1 tracked for one half
    period while rst_n was still low. rst_n now enters the select gates
    directly, so both channels hold from power-up.
+
+Sequencer
+---------
+
+The first SAR acquire came half a period late
+   The first sequencer closed each SAR's switch on the rising edge 5 ns after
+   its channel's sampling edge, which left the buffer 5 ns to recover from
+   the SAR's residue against the 9.25 ns it was designed for. acquire now
+   comes straight from a falling-edge flip-flop set on the sampling edge, and
+   the SAR's own switch driver must close the switch no sooner than 1 ns
+   later, because the channel samples up to 0.41 ns after the edge.
+
+A long wake-up count missed the startup row
+   With rst_n held for 32 cycles after bias_en, the startup testbench read
+   407.7 ns from en to the first settled samples at tt, against 200 ns. With
+   8 cycles it reads 167.7 ns at tt and at ss_cold, where the bias still
+   settles during the first two or three samples (``signoff sim`` of
+   ``startup``).
+
+The interleaved record through d_cosim was too slow
+   With the sequencer in the interleave testbench through d_cosim, the
+   records agreed with the timed sources' (SINAD 65.13 against 65.16 dB at
+   tt, 67.01 against 66.91 at ss_cold, 58.86 against 58.84 at ff_hot;
+   aperture within 0.9 ps), but each run took 50 to 84 % more CPU (742 s
+   against 493 s at tt), with about 50 % more time points. The whole
+   signoff is already over its CPU allowance, so the interleave testbench
+   keeps its timed SAR sources and only the startup testbench runs the
+   sequencer. Run with a planted wrong tag, the sequenced record read a
+   SINAD of 49.0 dB and an aperture of -9725 ps.
 
 Testbenches
 -----------
@@ -429,3 +495,35 @@ The budget session took 58 s
    A 10 ps maximum step made the 304 ns session take 58 s at the typical
    corner. Without it the session takes 20 s, with breakpoints still placed
    at every source edge.
+
+The whole signoff took more CPU time than allowed
+   On the extracted core one period of the whole circuit costs about 1.5 s
+   of CPU, and the signoff simulates about 4,800 periods, 3,240 of them in
+   the 120 budget sessions (27 periods each, about 40 s). The budget
+   session's own settings were tried one at a time at ss_cold with nominal
+   devices, counting Newton iterations (35,851 for the session as it is).
+   None saved more than a few percent without moving the figures.
+
+   * A 5 ns step, the KLU solver, ``newtrunc`` and fewer saved vectors saved
+     nothing; ``bypass=1`` moved gain_ch0 by 1.1e-4, and Gear integration was
+     27 % slower.
+   * Runs of five samples saved 16 % and moved gain_ch0 by 2.8e-4, which is
+     an image of -77 dBc on its own. A lead-in 10 ns shorter saved 1.9 %.
+   * reltol 1e-3 halved the iterations and moved delay_ch1 by 4.2 ps.
+
+   About 60 % of the time points fall in the 1.5 ns after each falling clock
+   edge, so the cost is spread over every period of the session. The ringing
+   testbench now kicks the outputs 25 ns after the clock stops instead of
+   135 ns (95 s against 110 s at ss_hot), and the overstress testbench
+   covers two track phases of each channel instead of four (85 s against
+   107 s, the same worst case of -145 mV at ss_cold).
+
+   Without their maximum step, the bandwidth testbench took 240 s instead
+   of about 150 s at ss_hot (the same 1.0976 GHz), and the ringing testbench
+   read a kick of 103 mV where the others read 0.9 mV, so both keep it.
+
+   The same runs showed that the break points around each read edge, which
+   ran to 0.6 ns after it, ended before the ss_cold sampling instant while
+   the aperture was 0.82 ns: against a reltol 1e-5 run the ss_cold delays
+   read 1.6 ps early. With the aperture now 0.38 ns the instant falls inside
+   them.

@@ -47,17 +47,21 @@ First review
      - Each SAR samples on the falling clock edge 10 ns after its channel's
        sampling edge, and every bench reads there. The buffer settles to
        0.5 mV in those 10 ns with the SAR load.
-     - ``interleave``, ``startup`` and ``budget`` read there. The sequencer's
-       own check of the timing is not built yet.
+     - ``interleave``, ``startup`` and ``budget`` read there, and the
+       sequencer's testbench checks that each acquire ends on that edge
+       (``logic_bench``).
    * - R4
      - Swapped channels shift the record by one sample and leave every spectral
        figure unchanged, while the sequencer pairs the samples wrongly.
      - high
      - ``interleave`` prints the aperture delay from the fundamental's phase,
-       which a swap moves by about 10 ns. The sequencer through ``d_cosim``
-       is not built yet.
-     - ``aperture`` row (0 to 500 ps), ``tests/test_spectrum.py``. The logic
-       fault (tag swapped against q) is not built yet.
+       which a swap moves by about 10 ns. The startup testbench runs the
+       sequencer through ``d_cosim`` and builds its record from the
+       sequencer's conv and tag outputs. The interleaved record does not yet,
+       because d_cosim made it 50 to 84 % slower.
+     - ``aperture`` row (0 to 500 ps), ``tests/test_spectrum.py``, and the
+       logic fault ``tag_wrong_phase`` (tag taken from the wrong phase of q),
+       which the sequencer's testbench catches.
    * - R5
      - The image budget added skew and time-constant mismatch in quadrature,
        though both are phase errors, and read per-channel sigmas as
@@ -86,7 +90,8 @@ First review
      - high
      - On the recorded sample print the larger of the two absolute
        differences, elsewhere the rise above the recorded prediction.
-     - Not built yet (``model_agreement``).
+     - ``model_agreement``, with the record written by ``make budget-sweep``
+       and unit tests of the figure in both directions.
    * - R9
      - A failed ngspice measure keeps its old value, so a failed channel-1
        measure inherited channel 0's delay.
@@ -124,10 +129,10 @@ found three cases. Each held for the plan as it stood.
        8 ps skew from unequal wiring on trk0 and trk1 gives -58.9 dBc, while
        the schematic's equal loads pass at every corner.
      - high
-     - Not built yet. Once the core is drawn, the interleave, bandwidth and
-       budget benches run on its extracted netlist at every corner of their
-       rows, and the CPU time is counted again.
-     - listed in ``signoff/pending`` under the drawn core
+     - The interleave, bandwidth and budget benches run on the drawn core's
+       extracted netlist at every corner of their rows.
+     - ``image_spur``, ``sfdr``, ``track_bandwidth``, ``mismatch_snr``,
+       ``core_skew``
    * - S2
      - A sequencer that samples q on the falling edge that changes it, or
        releases rst_n there, races the divider once its clock tree is routed:
@@ -137,9 +142,9 @@ found three cases. Each held for the plan as it stood.
        delayed falling edge and resets the divider synchronously, so the
        release never races the divider. The sequencer must sample q and drive
        rst_n on rising edges, with q constrained in its flow as launched by the
-       falling edge; it is not built yet.
-     - ``clkgen`` (``clock_race``, ``clock_runt``), ``aperture``; the
-       sequencer's part is listed in ``signoff/pending``
+       falling edge, and it does.
+     - ``clkgen`` (``clock_race``, ``clock_runt``), ``aperture``,
+       ``logic_bench``, ``logic_slack``
    * - S3
      - The testbenches kept the SAR capacitor connected, so it followed the
        output from the start of tracking. A SAR capacitor that returns with
@@ -207,10 +212,10 @@ hand, with no circuit simulated.
        netlist names differently, so the bandwidth and budget benches would
        lose their probe once the core is drawn.
      - medium
-     - Not built yet. The hold nodes and track clocks become ports of
-       ``bentis_core`` when the core is drawn, so that LVS checks them and the
-       benches probe the same names on both netlists.
-     - listed in ``signoff/pending`` under the drawn core
+     - The hold nodes and track clocks are ports of ``bentis_core``, so
+       that LVS checks them and the benches probe the same names on both
+       netlists.
+     - LVS of ``signoff/bentis_core.toml``, ``track_bandwidth``, ``budget``
    * - C4
      - Reading the SAR capacitor as its switch opens leaves a window of 25 to
        35 ps before the residue switch conducts, and includes the switch's own
@@ -224,18 +229,22 @@ hand, with no circuit simulated.
        converts up to 18 samples before the bias has settled, and a budget
        session with the sequencer cannot contain the wake-up.
      - medium
-     - Not built yet. The sequencer holds rst_n low for a wake-up count after
-       bias_en, and the budget bench drives en and rst_n itself. The benches
+     - The sequencer holds rst_n low for 8 cycles after bias_en, which it
+       raises two to three cycles after en, and the budget bench drives en
+       and rst_n itself. A count that covers the whole analog wake-up at
+       ss_cold would put the first settled sample past the 200 ns that the
+       startup row allows, so the first two or three samples at ss_cold are
+       still converted while the bias settles. The benches
        now drive en and rst_n as the plan states and start the record after
        200 ns.
-     - ``startup`` (``wake_ns``), the sequencer bench when built
+     - ``startup`` (``wake_ns``), ``logic_bench``
    * - C6
      - During reset q is forced to 1, so a sequencer that tags from q alone
        tags and converts samples that were never taken.
      - low
-     - Not built yet. The sequencer qualifies every tag and conversion with
-       its own copy of run.
-     - the sequencer bench when built
+     - The sequencer qualifies every tag and conversion with its own copy of
+       run.
+     - ``logic_bench``
 
 Cases the reviewer worked that showed no fault: reset release edge by edge
 (channel 0 always first), rst_n asserted again mid-run, setup and hold of the
@@ -323,10 +332,12 @@ from a fresh clone. Its findings and what the design now carries:
        logic fingers into one device of multiplicity m. A merge into m alone
        gave the same readings within 40 uV and 29 s a session, but copies
        made with m share one finger's mismatch draw, which read the offset
-       difference at 22.7 mV (3 sigma). The logic's timing mismatch still
-       reads high for that reason. The whole signoff of both configurations
-       is still above 150 CPU-minutes (155 for ``signoff/bentis.toml`` alone
-       in the first run on the extracted core).
+       difference at 22.7 mV (3 sigma). Merged logic devices now also carry
+       the kit's mult, which scales that draw to the whole width. The
+       budget session's own settings were tried one at a time and none saved
+       more than a few percent without moving its figures (design notes).
+       The whole signoff of both configurations is still above
+       150 CPU-minutes and stays in ``signoff/pending``.
      - CI log (wall and CPU time of every configuration)
    * - V6
      - The stability testbench reads the shunt's gm by device name, which
@@ -341,9 +352,9 @@ from a fresh clone. Its findings and what the design now carries:
    * - V7
      - ``model/`` held the bench post-scripts beside the error budget.
      - low
-     - New post-scripts sit beside their testbenches (``benches/``). The
-       older ones have not moved yet and are listed with the error budget's
-       remaining work in ``signoff/pending``.
+     - Every post-script and command bench sits beside its testbench in
+       ``benches/``, and ``model/`` holds the error budget and the record of
+       its predictions alone.
      - none needed
 
 Review of the buffer redesign
@@ -399,3 +410,70 @@ switch in place of the bootstrapped one.
      - Not added to the estimate yet. Added in quadrature it moves 178.6 uV
        to about 180.6 uV.
      - listed in ``signoff/pending`` with the noise estimate
+
+Review of the sampling path after extraction
+--------------------------------------------
+
+The changes made for the extracted core (retiming gates on the clk port,
+stronger track-clock drivers, a 36 um switch with a 0.73 pF bootstrap
+capacitor, and mult on merged logic fingers) were read before they were built
+by a reviewer who had no part in them and read only the specification and the
+changed plan. The reviewer simulated scratch testbenches of the two changed
+blocks with the plan's extracted wiring as grounded capacitors. In those
+testbenches the aperture was 336 ps at ss_cold, the clock race at least
+304 ps (ff_cold) and the runt at most 0.7 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The overstress row still fails. At the start of track trk leads trkb
+       by about 230 ps, xstart lifts bottom while xoff still holds the gate,
+       and top less gate reaches 1.682 V at ss_cold (-62 mV). At the end of
+       track xguard's drain-source reaches 1.686 V (-66 mV). A NOR of trkn
+       and trkb for trk, a later bottom reset and a 24 um guard were tried
+       and did not pass.
+     - high
+     - None in this change, which does not touch the row. The row was
+       missed before it (six recorded attempts in the design notes) and
+       stays in ``signoff/pending``. The reviewer's proposed fix, thick-oxide
+       devices for the charge pump, lift and guard, is a redesign of the
+       switch of its own.
+     - ``overstress``, listed in ``signoff/pending``
+   * - C2
+     - With clk at the port, a 50 ps clock edge kicks the retiming gate's
+       output through its clk nfet (trkn0 to -53 mV) and sel0 to 49 mV
+       above the supply through the gate's input, at ss_cold.
+     - medium
+     - clk now enters the nfet away from the output and the select
+       inverters are 2/4 um. On the extracted core the driver nodes still
+       swing 36 to 87 mV past the rails, as they did before the change (up
+       to 121 mV on sel1), from the wiring's coupling. The charge pump
+       stays the row's worst case.
+     - ``overstress``
+   * - C3
+     - The bottom-plate reset switches on the same trkb edge as the gate
+       turn-off, so the input dips by 8 to 18 mV in the last 50 ps before
+       the switch opens and the dip is sampled: a common-mode pedestal of
+       -36 to -52 mV and a gain of 0.986. A 1 ps mismatch between the two
+       edges would give about 5e-4 of gain mismatch (estimated).
+     - medium
+     - No change. The error budget measures each channel's gain on the
+       extracted core with its mismatch, and the mismatch SNR at ss_cold
+       read at least 58.4 dB in all 40 samples after this change.
+     - ``mismatch_snr``, ``offset_difference``
+   * - C4
+     - The mult treatment covers only the logic fingers. If the switch and
+       its two-finger devices were merged with m alone, their mismatch
+       would read 2.45 and 1.41 times too high.
+     - low
+     - No fault in this design: fingers 3 um and wider fold into one device
+       with nf and its whole width, so their draw already has the whole
+       area. Only narrower fingers are merged with m, and they carry mult.
+     - ``tests/test_merge_fingers.py``

@@ -737,7 +737,7 @@ foreach {row patterns} $left {
 foreach {row patterns} $right {
     lappend stacked [list $row {} right]
 }
-stack bentis_clkgen $stacked $ports {vdd clk clkg clkd clkdb rst_n run xrun/masterb xdiv/masterb next qi
+stack bentis_clkgen $stacked $ports {vdd clk clkd clkdb rst_n run xrun/masterb xdiv/masterb next qi
     q qb vss trk0b vss trk0 vss trk1 vss trk1b vss trkm0 trkm1 vdd trkn0 trkn1 vss sel0 sel1 vdd}
 wrap bentis_clkgen $ports
 

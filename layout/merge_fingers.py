@@ -42,7 +42,8 @@ def merge(lines):
     # of multiplicity m with the fingers' mean junction areas: the kit's bins fail for some
     # narrow folded sizes (w=6 nf=3 at l=0.15 stops on a negative mobility), and left apart they
     # made a budget session five times slower. Copies made with m share one finger's mismatch
-    # draw, so the logic's timing mismatch reads high.
+    # draw, so they also get the kit's mult, which divides that draw by sqrt(mult) as for one
+    # device of the whole area.
     groups = {}
     kept = []
     for line in lines:
@@ -75,7 +76,7 @@ def merge(lines):
             size = f"w={width * count:.6g} l={length:.6g} nf={count}"
         else:
             area = {key: sum(finger[key] for finger in fingers) / count for key in AREAS}
-            size = f"w={width:.6g} l={length:.6g} m={count}"
+            size = f"w={width:.6g} l={length:.6g} m={count} mult={count}"
         merged.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
                       f"ad={area['ad']:.6g} pd={area['pd']:.6g} as={area['as']:.6g} ps={area['ps']:.6g} {size}\n")
     fingers = sum(len(group["fingers"]) for group in groups.values())

@@ -5,11 +5,11 @@
 * sampling switch and dummy
 * The switch sits in an isolated p-well tied to bottom, so its bulk follows the input in track
 * and returns to vss in hold. This keeps gate-bulk within the supply and removes body effect.
-xswitch in gate out bottom sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 as=5.8 ad=4.35 ps=42.32 pd=31.74 $ Ron under 60 ohm at ss
-xdummy inx vss out vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 as=5.8 ad=4.35 ps=42.32 pd=31.74 $ copy of switch
+xswitch in gate out bottom sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ Ron about 50 ohm at ss_hot with the extracted gate wiring
+xdummy inx vss out vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ copy of switch
 
 * bootstrap capacitor
-xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, 10x switch gate
+xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, keeps Vgs near 0.8 vdd against the extracted gate and top wiring
 
 * charge pump in hold
 xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ recharge within hold

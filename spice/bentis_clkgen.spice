@@ -46,13 +46,14 @@ xtks slavefb slave ck ckb vdd vss bentis_clkgen_tg
 
 .subckt bentis_clkgen vdd vss clk rst_n trk0 trk0b trk1 trk1b q
 
-* input buffer to the gate clock node
-xin vdd vss clk clkb bentis_clkgen_inv wn=2 wp=4
-xgate vdd vss clkb clkg bentis_clkgen_inv wn=6 wp=12
+* clock buffer for the flip-flops
+* The retiming gates take clk from the port, so the buffer is off the sampling path.
+xin vdd vss clk clkb bentis_clkgen_inv wn=1 wp=2
+xgate vdd vss clkb clkg bentis_clkgen_inv wn=2 wp=4
 
 * delayed clock for the flip-flops
-* Both inverters stay small so that the flip-flops switch only after clkg has
-* fallen at the retiming gates, and their kickback stays off clkg.
+* Both inverters stay small so that the flip-flops switch only after clk has
+* fallen at the retiming gates, and their kickback stays off clk.
 xdly1 vdd vss clkg clkdb bentis_clkgen_inv wn=0.84 wp=1.68
 xdly2 vdd vss clkdb clkd bentis_clkgen_inv wn=1 wp=2
 
@@ -69,25 +70,27 @@ xqout vdd vss qb q bentis_clkgen_inv wn=1 wp=2
 * rst_n clears both at once, so no channel tracks before run is known after power-up.
 xsn0 vdd vss rst_n run qi seln0 bentis_clkgen_nand3 wn=1.26 wp=0.84
 xsn1 vdd vss rst_n run qb seln1 bentis_clkgen_nand3 wn=1.26 wp=0.84
-xsel0 vdd vss seln0 sel0 bentis_clkgen_inv wn=1 wp=2
-xsel1 vdd vss seln1 sel1 bentis_clkgen_inv wn=1 wp=2
+xsel0 vdd vss seln0 sel0 bentis_clkgen_inv wn=2 wp=4
+xsel1 vdd vss seln1 sel1 bentis_clkgen_inv wn=2 wp=4
 
-* retiming gates, clkg next to the output
-xrt0 vdd vss sel0 clkg trkn0 bentis_clkgen_nand wn=4 wp=4
-xrt1 vdd vss sel1 clkg trkn1 bentis_clkgen_nand wn=4 wp=4
+* retiming gates
+* clk enters the nfet away from the output, so that a 50 ps port edge kicks only the
+* stack node and not trkn, and the select inverters hold sel against the clk kick.
+xrt0 vdd vss clk sel0 trkn0 bentis_clkgen_nand wn=8 wp=8
+xrt1 vdd vss clk sel1 trkn1 bentis_clkgen_nand wn=8 wp=8
 
 * switch clock drivers
-xdt0 vdd vss trkn0 trk0 bentis_clkgen_inv wn=4 wp=8
-xdb0a vdd vss trkn0 trkm0 bentis_clkgen_inv wn=2 wp=4
-xdb0b vdd vss trkm0 trk0b bentis_clkgen_inv wn=4 wp=8
-xdt1 vdd vss trkn1 trk1 bentis_clkgen_inv wn=4 wp=8
-xdb1a vdd vss trkn1 trkm1 bentis_clkgen_inv wn=2 wp=4
-xdb1b vdd vss trkm1 trk1b bentis_clkgen_inv wn=4 wp=8
+xdt0 vdd vss trkn0 trk0 bentis_clkgen_inv wn=8 wp=12
+xdb0a vdd vss trkn0 trkm0 bentis_clkgen_inv wn=6 wp=6
+xdb0b vdd vss trkm0 trk0b bentis_clkgen_inv wn=6 wp=18
+xdt1 vdd vss trkn1 trk1 bentis_clkgen_inv wn=8 wp=12
+xdb1a vdd vss trkn1 trkm1 bentis_clkgen_inv wn=6 wp=6
+xdb1b vdd vss trkm1 trk1b bentis_clkgen_inv wn=6 wp=18
 
 * trkb overshoot cancel
 * As trkm rises, the last inverter's gate-drain charge lifts trkb about 50 mV above vdd
 * while xoff and xreset have their sources on vss. trkn falls one gate earlier, so a
 * small capacitor from trkn pulls trkb down first.
-xnb0 trkn0 trk0b sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-xnb1 trkn1 trk1b sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xnb0 trkn0 trk0b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xnb1 trkn1 trk1b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends

@@ -46,6 +46,33 @@ def test_bandwidth_mismatch():
     assert budget.image_dbc(FREQUENCY, first, second) == pytest.approx(expected, abs=0.01)
 
 
+# Kurosawa et al., "Explicit Analysis of Channel Mismatch Effects in
+# Time-Interleaved ADC Systems", Section IV-A, the case under Fig. 14
+REFERENCE_RATE = 1.0
+REFERENCE_INPUT = 997 / 8192
+REFERENCE_CUTOFFS = (3200 / (8192 * math.pi), 3000 / (8192 * math.pi))
+REFERENCE_IMAGE_DB = -35.852
+
+
+def test_bandwidth_mismatch_reference_case():
+    first, second = (channel(tau=1 / (2 * math.pi * cutoff)) for cutoff in REFERENCE_CUTOFFS)
+
+    # signal amplitude B_s of equation (10), for an input of amplitude 1
+    gains = [1 / math.sqrt(1 + (REFERENCE_INPUT / cutoff) ** 2) for cutoff in REFERENCE_CUTOFFS]
+    phases = [-math.atan(REFERENCE_INPUT / cutoff) for cutoff in REFERENCE_CUTOFFS]
+    sum_gain, difference_gain = gains[0] + gains[1], gains[0] - gains[1]
+    half_difference = (phases[0] - phases[1]) / 2
+    signal = 0.5 * math.sqrt((sum_gain * math.cos(half_difference)) ** 2
+                             + (difference_gain * math.sin(half_difference)) ** 2)
+
+    # The paper's signal figure (-2.8844 dB) does not follow from its own values,
+    # which give -3.06 dB, so the image is taken against the signal of equation (10).
+    image = budget.image_dbc(REFERENCE_INPUT * REFERENCE_RATE, first, second) + db(signal)
+    print(f"reference case: signal {db(signal):.4f} dB, image {image:.4f} dB")
+    assert db(signal) == pytest.approx(-3.06, abs=0.01)
+    assert image == pytest.approx(REFERENCE_IMAGE_DB, abs=0.01)
+
+
 def test_later_sampling_cancels_a_slower_track():
     # 5 ps later and 5 ps slower leaves the effective instant where it was
     first = channel(delay=300e-12, tau=80e-12)

@@ -48,7 +48,7 @@ def test_logic_fingers_share_a_multiplicity():
     (words,) = devices(merged)
     values = sizes(words)
     assert "nf" not in values
-    assert (float(values["w"]), values["m"]) == (2, "2")
+    assert (float(values["w"]), values["m"], values["mult"]) == (2, "2", "2")
     assert float(values["ad"]) == pytest.approx((0.6 + 0.4) / 2)
     assert float(values["as"]) == pytest.approx((0.2 + 0.6) / 2)
 

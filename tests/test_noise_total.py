@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import noise_total  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")

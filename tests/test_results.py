@@ -34,3 +34,35 @@ def test_margin_column_follows_worst():
 def test_table_without_limits_fails():
     with pytest.raises(ValueError):
         results.with_margins("| Row | Worst |\n|---|---|\n| a | 1 |")
+
+
+def test_source_column_follows_status():
+    table = "\n".join(["| Row | Limit | Worst | Status |", "|---|---|---|---|",
+                       "| Image | at most -60 | -90 | met |", "| Noise | at most 200 | 178 | met |"])
+    lines = results.with_sources(table, {"Image": "extracted core", "Noise": "schematic"}).splitlines()
+    assert lines[0] == "| Row | Limit | Worst | Status | From |"
+    assert lines[2].endswith("| extracted core |")
+    assert lines[3].endswith("| schematic |")
+
+
+def test_row_in_no_configuration_fails():
+    table = "| Row | Limit | Worst | Status |\n|---|---|---|---|\n| Lost | at most 1 | 0 | met |"
+    with pytest.raises(ValueError):
+        results.with_sources(table, {"Image": "extracted core"})
+
+
+def test_every_row_of_the_configuration_has_a_source():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    sources = results.row_sources(os.path.join(root, "signoff", "bentis.toml"))
+    print(f"{len(sources)} rows with a source")
+    assert len(sources) >= 20
+    assert set(sources.values()) <= set(results.SOURCES.values())
+
+
+def test_rst_table_keeps_every_cell():
+    table = "| Row | Worst |\n| --- | --- |\n| a*b | 3 |\n| c |  |"
+    text = results.to_rst(table)
+    print(text)
+    assert text.splitlines()[:3] == [".. list-table::", "   :header-rows: 1", ""]
+    assert "   * - a\\*b" in text and "     - 3" in text
+    assert text.count("* -") == 3

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import spectrum  # noqa: E402
 import wake  # noqa: E402
 

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """Per-channel gain, offset, sampling delay and time constant"""
 
+import csv
 import math
 import os
 import re
 import subprocess
 import sys
 
-import budget
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import budget  # noqa: E402
+import spectrum  # noqa: E402
 
 INPUT_FREQUENCY = 115 / 256 * 100e6
 
@@ -249,6 +252,75 @@ def spur_figures(figures, environment):
     return channels, result
 
 
+SWEEP = os.path.join(ROOT, "model", "budget_sweep.csv")
+SWEEP_HEADER = ("sample", "image_model_dbc")
+
+
+def read_sweep(path):
+    # recorded predicted image of every tt sample, nominal devices as sample 0
+    try:
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.reader(handle) if row and not row[0].startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not rows or tuple(rows[0]) != SWEEP_HEADER:
+        raise MeasureError(f"{path}: header is not {','.join(SWEEP_HEADER)}")
+    recorded = {}
+    for row in rows[1:]:
+        try:
+            sample, image = int(row[0]), float(row[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: not a sample and an image: {','.join(row)}") from None
+        if len(row) != 2 or not math.isfinite(image) or sample in recorded:
+            raise MeasureError(f"{path}: bad row {','.join(row)}")
+        recorded[sample] = image
+    if len(recorded) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    return recorded
+
+
+def largest_sample(recorded):
+    # the mismatch sample with the largest recorded image, nominal devices left out
+    samples = [sample for sample in recorded if sample != 0]
+    if not samples:
+        raise MeasureError("the sweep holds no mismatch sample")
+    return max(samples, key=lambda sample: (recorded[sample], -sample))
+
+
+def agreement_db(sample, predicted, recorded, transient=None):
+    # On the largest recorded sample, the worse of budget against transient and
+    # prediction against record; on any other, how far the prediction rose above
+    # its record, since a rise could make another sample the largest.
+    if sample not in recorded:
+        raise MeasureError(f"sample {sample} is not in the sweep")
+    if sample == largest_sample(recorded):
+        if transient is None:
+            raise MeasureError(f"sample {sample} needs its whole-circuit record")
+        return max(abs(predicted - transient), abs(predicted - recorded[sample]))
+    return max(predicted - recorded[sample], 0.0)
+
+
+def whole_circuit_image(header, netlist, folder):
+    # the interleaved record of this same sample, as the interleave testbench takes it
+    record = os.path.join(folder, "record")
+    os.makedirs(record, exist_ok=True)
+    with open(os.path.join(ROOT, "benches", "interleave.sp")) as handle:
+        body = handle.read().replace("$ROOT", ROOT).split("\n", 1)[1]
+    path = os.path.join(record, "interleave.sp")
+    with open(path, "w") as handle:
+        handle.write(f"* BENTIS interleaved record of one budget sample\n.include {header}\n.include {netlist}\n{body}")
+    print(f"budget: simulating {path}", file=sys.stderr)
+    run = subprocess.run(["ngspice", "-b", path], cwd=record, capture_output=True, text=True)
+    with open(os.path.join(record, "interleave.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasureError(f"the interleaved record's ngspice exited with {run.returncode}")
+    try:
+        return spectrum.figures(record)["image_dbc"]
+    except spectrum.RecordError as error:
+        raise MeasureError(f"the interleaved record: {error}") from None
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -287,6 +359,24 @@ def main():
     for flag in ("snr_ok", "snr_stretch_ok"):
         if flag in spurs:
             print(f"{flag} = {spurs[flag]}")
+
+    # agreement with the recorded sweep, at tt only, where the sweep was taken
+    # make budget-sweep sets BENTIS_BUDGET_SWEEP while it records the sweep itself.
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("BENTIS_BUDGET_SWEEP"):
+        seed = os.environ.get("SIGNOFF_SEED", "")
+        try:
+            sample = int(seed) if seed else 0
+            recorded = read_sweep(SWEEP)
+            transient = None
+            if sample == largest_sample(recorded):
+                transient = whole_circuit_image(header, netlist, folder)
+                print(f"image_transient_dbc = {transient:.4f}")
+            agreement = agreement_db(sample, spurs["image_model_dbc"], recorded, transient)
+        except (MeasureError, ValueError) as error:
+            print(f"budget: {error}", file=sys.stderr)
+            return 1
+        print(f"image_recorded_dbc = {recorded[sample]:.4f}")
+        print(f"image_agreement_db = {agreement:.4f}")
     return 0
 
 

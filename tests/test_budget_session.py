@@ -5,8 +5,8 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
-import budget_bench as bench  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import budget_session as bench  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -162,3 +162,61 @@ def test_snr_flags_absent_without_the_floor():
     figures = bench.channel_figures(bench.parse(fake_log()))
     _, spurs = bench.spur_figures(figures, {})
     assert "snr_ok" not in spurs and "snr_stretch_ok" not in spurs
+
+
+# agreement with the recorded sweep
+
+def sweep_file(tmp_path, rows, header="sample,image_model_dbc"):
+    path = tmp_path / "sweep.csv"
+    path.write_text("# generated for a test\n" + header + "\n" + "".join(f"{row}\n" for row in rows))
+    return str(path)
+
+
+def test_sweep_reads_back(tmp_path):
+    recorded = bench.read_sweep(sweep_file(tmp_path, ["0,-94.4", "1,-70.5", "2,-62.25"]))
+    assert recorded == {0: -94.4, 1: -70.5, 2: -62.25}
+
+
+@pytest.mark.parametrize("rows, header", [(["0,-94.4", "1,-70.5"], "sample,image"),
+                                          (["0,-94.4", "1,nan"], "sample,image_model_dbc"),
+                                          (["0,-94.4", "1,-70.5", "1,-70.5"], "sample,image_model_dbc"),
+                                          (["0,-94.4", "one,-70.5"], "sample,image_model_dbc"),
+                                          (["0,-94.4"], "sample,image_model_dbc")])
+def test_garbled_sweep_fails(tmp_path, rows, header):
+    with pytest.raises(bench.MeasureError):
+        bench.read_sweep(sweep_file(tmp_path, rows, header))
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.read_sweep(str(tmp_path / "absent.csv"))
+
+
+@pytest.mark.parametrize("recorded, largest", [({0: -50.0, 1: -70.0, 2: -60.0}, 2),
+                                               ({0: -50.0, 1: -60.0, 2: -70.0}, 1)])
+def test_largest_sample_leaves_out_nominal_devices(recorded, largest):
+    assert bench.largest_sample(recorded) == largest
+
+
+@pytest.mark.parametrize("predicted, transient, expected", [(-61.0, -62.5, 1.5), (-59.5, -58.0, 1.5),
+                                                            (-58.0, -58.5, 2.0), (-62.0, -61.9, 2.0)])
+def test_largest_sample_takes_the_worse_difference(predicted, transient, expected):
+    # the largest sample was recorded at -60 dBc
+    recorded = {0: -90.0, 1: -70.0, 2: -60.0}
+    assert bench.agreement_db(2, predicted, recorded, transient) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("predicted, expected", [(-66.5, 3.5), (-73.0, 0.0)])
+def test_other_samples_give_their_rise(predicted, expected):
+    recorded = {0: -90.0, 1: -70.0, 2: -60.0}
+    assert bench.agreement_db(1, predicted, recorded) == pytest.approx(expected, abs=1e-9)
+
+
+def test_largest_sample_needs_its_transient():
+    with pytest.raises(bench.MeasureError):
+        bench.agreement_db(2, -60.0, {0: -90.0, 1: -70.0, 2: -60.0})
+
+
+def test_unrecorded_sample_fails():
+    with pytest.raises(bench.MeasureError):
+        bench.agreement_db(3, -60.0, {0: -90.0, 1: -70.0, 2: -60.0})

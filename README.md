@@ -12,20 +12,23 @@ systematic skew between channels is set by two matched gates rather than by
 the divider.
 
 ```
-  clk --> clock buffer --> gate clock node --+--> retime gate 0 --> trk0/trk0b --> channel 0 --> out0p/out0n --> SAR 0
-                               |             |          ^ sel0 = q & run
-                               +-> 2 inverters --> run, divide-by-2 <-- rst_n
-                                             |          v sel1 = qb & run
-                                             +--> retime gate 1 --> trk1/trk1b --> channel 1 --> out1p/out1n --> SAR 1
+  clk --+--> retime gate 0 --> trk0/trk0b --> channel 0 --> out0p/out0n --> SAR 0
+        |          ^ sel0 = q & run
+        +--> clock buffer --> 2 inverters --> run, divide-by-2 <-- rst_n
+        |          v sel1 = qb & run
+        +--> retime gate 1 --> trk1/trk1b --> channel 1 --> out1p/out1n --> SAR 1
   inp/inn (25 ohm a side) --> both channels
   ibias 20 uA, en --> bias --> vbn, vbp, vcas to all four buffer sides
   channel = 2 bootstrapped switches + 2 hold capacitors + differential folded FVF
 ```
 
 The circuit is hand-written SPICE from kit devices, one block a file in
-`spice/`. The plain ngspice testbenches are in `benches/`, with the newer
-post-scripts beside them. The older post-scripts and the interleaving error
-budget are in `model/`.
+`spice/`. The sequencer is synthesisable SystemVerilog in `rtl/`, with its
+user guide and Icarus testbenches, and `flow/` holds its OpenROAD settings. The
+plain ngspice testbenches are in `benches/`, with their post-scripts and
+command benches beside them. The interleaving error budget is in `model/`,
+with the record of its predictions that the budget bench compares against.
+`doc/datasheet.rst` is the user's datasheet.
 
 ## Results
 
@@ -59,37 +62,29 @@ Every figure below comes from one `signoff run signoff/bentis.toml` of commit fb
 | Decay of each buffer's ringing after a charge kick in hold, as the ratio of successive extrema | at most 8.8 |  |  | % |  |  |  | not measured |
 <!-- results end -->
 
-In that run the ringing row gave no value, because the extracted core stopped
-on a time step where ideal sources drove the kick capacitors directly. With
-1 kohm in series (commit 2712c66) it reads 0 % at tt, ss_cold and ff_hot in
-`signoff sim signoff/bentis.toml ringing`; ss_hot and ff_cold were not run
-again. The core's own configuration, `signoff/bentis_core.toml`, passed DRC,
-LVS, extraction and its skew row at every corner in a separate
-`signoff run` of the same design.
-
 The core (phase generator, both channels' switches, hold capacitors and
 buffers) is drawn, and every whole-circuit testbench simulates its extracted
 netlist with the bias block on its schematic, which is why signoff labels
-those rows as schematic. The buffer's own testbenches (`buffer_dc`,
-`stability`, `noise`) run on its schematic, and `buffer_ringing` shows the
-drawn buffer's stability on the extracted core. The drawn core is
-150,000 um2 (`bentis_core.area_um2`), and its own configuration,
+those rows as schematic; the From column says what each figure was simulated
+on. The buffer's own testbenches (`buffer_dc`, `stability`, `noise`) run on
+its schematic, and `buffer_ringing` shows the drawn buffer's stability on the
+extracted core. The drawn core is about 150,000 um2
+(`bentis_core.area_um2`), and its own configuration,
 `signoff/bentis_core.toml`, checks DRC, LVS and the systematic skew between
 the channels.
 
 ![Core layout](doc/layout.png)
 
-Rows that are not met yet, and the parts of the design that are not built
-yet, stand in `signoff/pending` with their reasons, which every signoff run
-prints. The overstress row misses at every corner, and its six recorded
-attempts are in the design notes. The aperture row misses on the extracted
-core, because the drawn clock spine is slower than the schematic's estimate.
-The sequencer, the error budget's agreement with the whole circuit, the
-model's and the logic's planted faults and the datasheet are not built yet.
+Rows that are not met yet, and the parts that are not finished, stand in
+`signoff/pending` with their reasons, which every signoff run prints: the
+overstress row (six recorded attempts in the design notes), the track-mode
+noise term of the estimate, the CPU time of the whole signoff, and the
+sequencer inside the interleaved record. The datasheet lists the same.
 
 ## Use
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Python 3 with
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, KLayout, Icarus
+Verilog, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, Python 3 with
 NumPy and pytest, and the sign-off tool `signoff`, which the project needs and
 does not provide. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
@@ -111,7 +106,10 @@ make check
 and `make results` writes the table above from the last `signoff run`.
 `make layout` draws the core with Magic from `layout/bentis_core.tcl`, and
 `make extract` extracts it and merges its equal parallel fingers into single
-devices, which the testbenches then simulate. `make layout-png` redraws the
+devices, which the testbenches then simulate. `make budget-sweep` records the
+error budget's predicted image of every tt sample in
+`model/budget_sweep.csv`, which the budget bench's agreement figure compares
+against, and must be run again whenever the circuit changes. `make layout-png` redraws the
 picture above.
 `.ci/run` installs the Python packages into `build/venv` and then runs
 `make check`.
@@ -127,6 +125,7 @@ picture above.
 | Channel | `spice/bentis_channel.spice` | vdd vss inp inn outp outn holdp holdn trk trkb vbn vbp vcas |
 | Core | `spice/bentis_core.spice`, drawn by `layout/bentis_core.tcl` | vdd vss clk rst_n inp inn out0p out0n out1p out1n vbn vbp vcas q hold0p hold0n hold1p hold1n trk0 trk0b trk1 trk1b |
 | Top level | `spice/bentis_top.spice` | vdd vss clk en rst_n ibias inp inn out0p out0n out1p out1n q |
+| Sequencer | `rtl/bentis_seq.sv` | clk rst_n_async en q, to rst_n bias_en tag conv0 conv1 acquire0 acquire1 residue0 residue1 |
 
 The hold nodes and track clocks are ports of the core, so that LVS checks them
 and the testbenches probe the same names on the schematic and the extracted
@@ -137,8 +136,15 @@ bias lines between the bias and the core.
 
 ## Timing
 
-The divider toggles on the falling edge of the delayed clock, so the select
-lines change only after the clock has fallen at both retiming gates. Channel k
+Both retiming gates take clk from the port, so the sampling path is three
+gates long (the retiming NAND and two inverters to trkb). The clock buffer and
+its two delaying inverters clock only the flip-flops. The divider toggles on
+the falling edge of that delayed clock, so the select lines change only after
+the clock has fallen at both retiming gates. The clk port carries about 0.13 pF (both
+retiming gates, the clock buffer's input and the spine's clk line, from the
+extracted core), and the sampling edge has the slope of the incoming clock.
+The testbenches drive clk through 50 ohm with 50 ps edges; a slower edge adds
+to the aperture delay. Channel k
 tracks during the high half of every other clock period and samples on the
 next falling edge. rst_n is taken on the delayed falling edge into the run
 flip-flop. While run is low the divider is held at q = 1 and both channels
@@ -178,6 +184,9 @@ hold node, and a 0.37 pF one at each output lowers the output node's noise.
   run that covers each.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and
   fix.
+- `doc/datasheet.rst`: the datasheet, with its plots.
 
-The results table above is written by `doc/results.py` (`make results`) from
-the `spec/table.md` that `signoff run` leaves in `build/signoff/bentis`.
+The results table above and the datasheet's table are written by
+`doc/results.py` (`make results`) from the `spec/table.md` that `signoff run`
+leaves in `build/signoff/bentis`, and the datasheet's plots by `doc/plots.py`
+(`make plots`, which needs matplotlib) from the same run.
