@@ -498,8 +498,10 @@ The budget session took 58 s
 
 The whole signoff took more CPU time than allowed
    On the extracted core one period of the whole circuit costs about 1.5 s
-   of CPU, and the signoff simulates about 4,800 periods, 3,240 of them in
-   the 120 budget sessions (27 periods each, about 40 s). The budget
+   of CPU, and the signoff simulates about 5,000 periods, 3,240 of them in
+   the 120 budget sessions (27 periods each, about 40 s). The CI run of
+   commit 32496ca took 171 CPU-minutes for both configurations, against
+   150. The budget
    session's own settings were tried one at a time at ss_cold with nominal
    devices, counting Newton iterations (35,851 for the session as it is).
    None saved more than a few percent without moving the figures.
