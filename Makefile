@@ -38,6 +38,8 @@ lock:
 .PHONY: budget-sweep
 # The sim exits non-zero because the agreement row has nothing to read during the
 # sweep, so its status is left to the record's writer, which fails on any missing sample.
+# With --corner tt the mismatch SNR rows run their 40 samples at tt too, so each sample
+# is simulated twice (81 sessions); the writer reads the plain set.
 budget-sweep:
 	-BENTIS_BUDGET_SWEEP=1 signoff sim $(CONFIG) budget --corner tt --samples 40 -j $(JOBS) --out build/budget-sweep
 	$(PYTHON) benches/budget_sweep.py build/budget-sweep/spec/budget 40 model/budget_sweep.csv

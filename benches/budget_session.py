@@ -300,6 +300,18 @@ def agreement_db(sample, predicted, recorded, transient=None):
     return max(predicted - recorded[sample], 0.0)
 
 
+def simulate(path, folder, log_path):
+    # one ngspice batch run, its log kept beside the deck
+    print(f"budget: simulating {path}", file=sys.stderr)
+    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    with open(log_path, "w") as handle:
+        handle.write(log)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice exited with {run.returncode} on {path}")
+    return log
+
+
 def whole_circuit_image(header, netlist, folder):
     # the interleaved record of this same sample, as the interleave testbench takes it
     record = os.path.join(folder, "record")
@@ -309,12 +321,7 @@ def whole_circuit_image(header, netlist, folder):
     path = os.path.join(record, "interleave.sp")
     with open(path, "w") as handle:
         handle.write(f"* BENTIS interleaved record of one budget sample\n.include {header}\n.include {netlist}\n{body}")
-    print(f"budget: simulating {path}", file=sys.stderr)
-    run = subprocess.run(["ngspice", "-b", path], cwd=record, capture_output=True, text=True)
-    with open(os.path.join(record, "interleave.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise MeasureError(f"the interleaved record's ngspice exited with {run.returncode}")
+    simulate(path, record, os.path.join(record, "interleave.log"))
     try:
         return spectrum.figures(record)["image_dbc"]
     except spectrum.RecordError as error:
@@ -331,15 +338,8 @@ def main():
     path = os.path.join(folder, "budget_session.sp")
     with open(path, "w") as handle:
         handle.write(deck(header, netlist))
-    print(f"budget: simulating {path}", file=sys.stderr)
-    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, "budget_session.log"), "w") as handle:
-        handle.write(log)
-    if run.returncode != 0:
-        print(f"budget: ngspice exited with {run.returncode}", file=sys.stderr)
-        return 1
     try:
+        log = simulate(path, folder, os.path.join(folder, "budget_session.log"))
         figures = channel_figures(parse(log))
     except MeasureError as error:
         print(f"budget: {error}", file=sys.stderr)

@@ -32,11 +32,12 @@ def interleaved_spectrum(run, path, source):
     _, power = spectrum.bin_powers(samples)
     length = len(samples)
     cycles = int(round(input_frequency / sample_rate * length))
-    level = 10 * np.log10(np.maximum(power / power[cycles], 1e-16))
+    fundamental = spectrum.signal_bin(length, cycles)
+    image = spectrum.signal_bin(length, length // 2 - cycles)
+    level = 10 * np.log10(np.maximum(power / power[fundamental], 1e-16))
     frequency = np.arange(len(power)) * sample_rate / length / 1e6
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(frequency, level, lw=0.8)
-    image = length // 2 - cycles
     axes.annotate("image", (frequency[image], level[image]), xytext=(0, 12), textcoords="offset points",
                   ha="center", fontsize=7, arrowprops={"arrowstyle": "-", "lw": 0.5})
     axes.set_xlabel("Frequency (MHz)")

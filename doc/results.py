@@ -49,12 +49,16 @@ def row_sources(config):
     return sources
 
 
+def split_cells(line):
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
 def with_sources(table, sources):
     # a From column after Status
     lines = table.splitlines()
     out = []
     for number, line in enumerate(lines):
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = split_cells(line)
         if number == 0:
             cells.append("From")
         elif number == 1:
@@ -84,13 +88,13 @@ def margin(limit, worst):
 def with_margins(table):
     # a Margin column after Worst, in the row's own unit
     lines = table.splitlines()
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = split_cells(lines[0])
     if "Limit" not in header or "Worst" not in header:
         raise ValueError("the table has no Limit or Worst column")
     limit, worst = header.index("Limit"), header.index("Worst")
     out = []
     for number, line in enumerate(lines):
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = split_cells(line)
         if number == 0:
             extra = "Margin"
         elif number == 1:
@@ -104,7 +108,7 @@ def with_margins(table):
 
 def to_rst(table):
     # the same table as a reStructuredText list table
-    lines = [[cell.strip() for cell in line.strip("|").split("|")] for line in table.splitlines()]
+    lines = [split_cells(line) for line in table.splitlines()]
     header, rows = lines[0], lines[2:]
     out = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [header] + rows:
@@ -114,13 +118,10 @@ def to_rst(table):
     return "\n".join(out)
 
 
-def replace_between(path, begin, end, body):
-    text = open(path).read()
-    if begin not in text or end not in text:
-        raise ValueError(f"{path} has no results markers")
+def replace_between(text, begin, end, body):
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    open(path, "w").write(f"{head}{begin}\n{body}\n{end}{tail}")
+    return f"{head}{begin}\n{body}\n{end}{tail}"
 
 
 def main():
@@ -155,12 +156,22 @@ def main():
             "schematic), a block's schematic, the error budget's model fed from the extracted core, or "
             "the sequencer's RTL and routed layout. The Margin column is the distance from the worst "
             "figure to the nearest limit, in the row's unit, negative where it misses.")
-    try:
-        replace_between(readme, BEGIN, END, f"{lead}\n\n{table}")
-        replace_between(datasheet, RST_BEGIN, RST_END, "\n" + lead.replace("`", "``") + "\n\n" + to_rst(table) + "\n")
-    except (ValueError, OSError) as error:
-        print(f"results: {error}", file=sys.stderr)
-        return 1
+    # check both files before writing either, so that a failure leaves neither half done
+    bodies = {readme: (BEGIN, END, f"{lead}\n\n{table}"),
+              datasheet: (RST_BEGIN, RST_END, "\n" + lead.replace("`", "``") + "\n\n" + to_rst(table) + "\n")}
+    texts = {}
+    for path, (begin, end, _) in bodies.items():
+        try:
+            texts[path] = open(path).read()
+        except OSError as error:
+            print(f"results: {path}: {error.strerror}", file=sys.stderr)
+            return 1
+        if begin not in texts[path] or end not in texts[path]:
+            print(f"results: {path} has no results markers", file=sys.stderr)
+            return 1
+    for path, (begin, end, body) in bodies.items():
+        with open(path, "w") as handle:
+            handle.write(replace_between(texts[path], begin, end, body))
     print(f"results: wrote the table of {source} into {readme} and {datasheet}", file=sys.stderr)
     return 0
 

@@ -66,3 +66,18 @@ def test_rst_table_keeps_every_cell():
     assert text.splitlines()[:3] == [".. list-table::", "   :header-rows: 1", ""]
     assert "   * - a\\*b" in text and "     - 3" in text
     assert text.count("* -") == 3
+
+
+def test_missing_markers_leave_both_files_alone(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "table.md").write_text("| Row | Limit | Worst | Status |\n|---|---|---|---|\n")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n")
+    datasheet = tmp_path / "datasheet.rst"
+    datasheet.write_text("no markers here\n")
+    monkeypatch.chdir(os.path.join(os.path.dirname(__file__), ".."))
+    monkeypatch.setattr(sys, "argv", ["results.py", str(run), str(readme), str(datasheet)])
+    assert results.main() == 1
+    assert "old" in readme.read_text()
+    assert datasheet.read_text() == "no markers here\n"
