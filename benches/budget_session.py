@@ -312,12 +312,29 @@ def simulate(path, folder, log_path):
     return log
 
 
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+
+def expand(path):
+    # the deck with every project include written in place and $ROOT resolved
+    # ngspice leaves $ROOT in an included file as it is, so the sequencer's
+    # path in the drive would not resolve.
+    lines = []
+    with open(path) as handle:
+        for line in handle.read().splitlines():
+            match = INCLUDE.match(line.strip())
+            if match:
+                lines.append(expand(os.path.join(ROOT, match.group(1))))
+            else:
+                lines.append(line.replace("$ROOT", ROOT))
+    return "\n".join(lines)
+
+
 def whole_circuit_image(header, netlist, folder):
     # the interleaved record of this same sample, as the interleave testbench takes it
     record = os.path.join(folder, "record")
     os.makedirs(record, exist_ok=True)
-    with open(os.path.join(ROOT, "benches", "interleave.sp")) as handle:
-        body = handle.read().replace("$ROOT", ROOT).split("\n", 1)[1]
+    body = expand(os.path.join(ROOT, "benches", "interleave.sp")).split("\n", 1)[1]
     path = os.path.join(record, "interleave.sp")
     with open(path, "w") as handle:
         handle.write(f"* BENTIS interleaved record of one budget sample\n.include {header}\n.include {netlist}\n{body}")

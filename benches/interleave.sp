@@ -7,11 +7,12 @@
 .include $ROOT/benches/sar_load.spice
 
 * record timing
-* Sample 0 is taken by channel 0 on the clock falling at 40.025 ns; the
-* record starts with sample 16, after the wake-up.
-.param fin={115/256*100e6} trec0=200.025e-9 ampl=0.25 vcm=0.45
+* The sequencer starts converting with the sample taken on the clock falling
+* at 140.025 ns. The record skips the first ten conversions, so that the bias
+* has settled for 195 ns, and starts with the sample taken at 240.025 ns.
+.param fin={115/256*100e6} trec0=240.025e-9 ampl=0.25 vcm=0.45
 
-.include $ROOT/benches/drive.spice
+.include $ROOT/benches/drive_sequenced.spice
 
 * differential input, 25 ohm a side
 vinp inp_emf 0 sin({vcm} {ampl} {fin} 0 0 {-360*fin*trec0})
@@ -19,50 +20,75 @@ vinn inn_emf 0 sin({vcm} {ampl} {fin} 0 0 {180-360*fin*trec0})
 rinp inp_emf inp 25
 rinn inn_emf inn 25
 
-xtop vdd 0 clk en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top
+xtop vdd 0 clk bias_en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top
 
-.include $ROOT/benches/sar_clocked.spice
+.include $ROOT/benches/sar_sequenced.spice
 
 .control
 set num_threads=1
-save v(xsar0p.sar) v(xsar0n.sar) v(xsar1p.sar) v(xsar1n.sar) i(vdd) v(vdd)
-tran 0.1n 2762n 190.025n
+* With XSPICE devices in the deck ngspice lowers trtol from 7 to 1, which
+* takes 60 % more time points. Keep the value that every other testbench uses.
+set xtrtol=7
+save v(xsar0p.sar) v(xsar0n.sar) v(xsar1p.sar) v(xsar1n.sar) v(tag) v(conv0) v(conv1) i(vdd) v(vdd)
+tran 0.1n 2806n
 
 * supply power over the record
-meas tran supply_current avg i(vdd) from=200n to=2760n
+meas tran supply_current avg i(vdd) from=240n to=2800n
 let power_mw = -supply_current * v(vdd)[0] * 1000
 echo "power_mw = $&power_mw"
 
-* read each SAR 0.1 ns before it opens
+* find every conversion half a period after it starts
 let sar0 = v(xsar0p.sar) - v(xsar0n.sar)
 let sar1 = v(xsar1p.sar) - v(xsar1n.sar)
-linearize sar0 sar1
+let tagged = v(tag)
+let converting0 = v(conv0)
+let converting1 = v(conv1)
+linearize sar0 sar1 tagged converting0 converting1
 set recordplot = $curplot
+let skipped = 10
 let length = 256
 let samples = unitvec(length)
-let index = 0
-while index < length
-  let absolute = index + 16
-  let point = floor((40.025e-9 + absolute*10e-9 + 10.2e-9 - 190.025e-9)/0.1e-9 + 0.5)
-  let odd = absolute - 2*floor(absolute/2)
-  if odd eq 0
-    let samples[index] = sar0[point]
-  else
-    let samples[index] = sar1[point]
+let conversions = 0
+let edge = 0
+while edge lt 280
+  let falling = 10.025e-9 + edge*10e-9
+  let flag = floor((falling + 5e-9)/0.1e-9 + 0.5)
+  if (converting0[flag] gt 0.5) | (converting1[flag] gt 0.5)
+    let index = conversions - skipped
+    if (index ge 0) & (index lt length)
+
+      * read the SAR named by tag 0.1 ns before its switch opens
+      let point = floor((falling + 0.2e-9)/0.1e-9 + 0.5)
+      if tagged[flag] gt 0.5
+        let samples[index] = sar1[point]
+      else
+        let samples[index] = sar0[point]
+      end
+      if index eq 0
+        let first = falling - 10e-9
+        echo "interleave: record starts with the sample taken at $&first s"
+      end
+    end
+    let conversions = conversions + 1
   end
-  let index = index + 1
+  let edge = edge + 1
 end
 
 * hand the record to the post-script
-let record = unitvec(3)
-let record[0] = 100e6
-let record[1] = 115/256*100e6
-let record[2] = length
-setplot new
-let samples = {$recordplot}.samples
-wrdata samples.txt samples
-setplot new
-let record = {$recordplot}.record
-wrdata record.txt record
+let needed = skipped + length
+if conversions lt needed
+  echo "interleave: error: $&conversions conversions, the record needs $&needed"
+else
+  let record = unitvec(3)
+  let record[0] = 100e6
+  let record[1] = 115/256*100e6
+  let record[2] = length
+  setplot new
+  let samples = {$recordplot}.samples
+  wrdata samples.txt samples
+  setplot new
+  let record = {$recordplot}.record
+  wrdata record.txt record
+end
 .endc
 .end

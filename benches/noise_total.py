@@ -9,7 +9,8 @@ import sys
 from spectrum import run_folder
 
 BOLTZMANN = 1.380649e-23
-NAMES = ("hold_cap_ff", "buffer_noise_uv", "poly_ohm", "poly_density")
+NAMES = ("hold_cap_ff", "buffer_noise_uv", "buffer_gain", "track_noise_uv", "poly_ohm", "poly_density")
+PER_CHANNEL = ("buffer_noise_uv", "buffer_gain", "track_noise_uv")
 LINE = re.compile(r"^\s*(" + "|".join(NAMES) + r")\s*=\s*(\S*)\s*$")
 THERMAL_TOLERANCE = 0.01
 
@@ -39,12 +40,16 @@ def read_values(path):
 
 
 def read_log(path):
-    # the hold capacitance once, the buffer noise once per channel
+    # the hold capacitance once, the rest once per channel
     values = read_values(path)
     if len(values["hold_cap_ff"]) != 1:
         raise LogError(f"expected one hold_cap_ff, found {len(values['hold_cap_ff'])}")
-    if len(values["buffer_noise_uv"]) != 2:
-        raise LogError(f"expected two buffer_noise_uv, found {len(values['buffer_noise_uv'])}")
+    for name in PER_CHANNEL:
+        if len(values[name]) != 2:
+            raise LogError(f"expected two {name}, found {len(values[name])}")
+    for gain in values["buffer_gain"]:
+        if gain > 1:
+            raise LogError(f"buffer_gain above 1 from a follower: {gain}")
     return values
 
 
@@ -65,10 +70,10 @@ def check_thermal(ratios):
             raise LogError(f"lone poly resistor {index}: noise is {ratio:.4f} of 4kTR")
 
 
-def total_noise(hold_cap, buffer_uv, temperature_c):
-    # kT/C of both hold capacitors, differential, plus the buffer
+def total_noise(hold_cap, buffer_uv, track_uv, temperature_c):
+    # kT/C of both hold capacitors, differential, the buffer in hold and its sampled track noise
     sampled = 2 * BOLTZMANN * (temperature_c + 273.15) / hold_cap
-    return math.sqrt(sampled + (buffer_uv * 1e-6) ** 2) * 1e6
+    return math.sqrt(sampled + (buffer_uv * 1e-6) ** 2 + (track_uv * 1e-6) ** 2) * 1e6
 
 
 def main():
@@ -83,8 +88,12 @@ def main():
             print(f"poly_noise_ratio = {ratio:.5f}")
         check_thermal(ratios)
         hold_cap = values["hold_cap_ff"][0] * 1e-15
-        for value in values["buffer_noise_uv"]:
-            print(f"noise_uv = {total_noise(hold_cap, value, float(temperature)):.3f}")
+        # refer the sampled track noise through the buffer
+        track = [noise * gain for noise, gain in zip(values["track_noise_uv"], values["buffer_gain"])]
+        for value in track:
+            print(f"track_output_uv = {value:.3f}")
+        for buffer, sampled in zip(values["buffer_noise_uv"], track):
+            print(f"noise_uv = {total_noise(hold_cap, buffer, sampled, float(temperature)):.3f}")
     except (LogError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -20,8 +20,11 @@ xtop vdd 0 clk bias_en rst_n ibias inp inn out0p out0n out1p out1n q bentis_top
 
 .control
 set num_threads=1
+* With XSPICE devices in the deck ngspice lowers trtol from 7 to 1. Keep the
+* value that every other testbench uses.
+set xtrtol=7
 save v(xsar0p.sar) v(xsar0n.sar) v(xsar1p.sar) v(xsar1n.sar) v(tag) v(conv0) v(conv1)
-tran 25p 547n
+tran 0.1n 547n
 
 * find every conversion half a period after it starts
 let sar0 = v(xsar0p.sar) - v(xsar0n.sar)
@@ -38,11 +41,11 @@ let conversions = 0
 let edge = 0
 while edge lt 54
   let falling = 10.025e-9 + edge*10e-9
-  let flag = floor((falling + 5e-9)/25e-12 + 0.5)
+  let flag = floor((falling + 5e-9)/0.1e-9 + 0.5)
   if ((converting0[flag] gt 0.5) | (converting1[flag] gt 0.5)) & (conversions lt length)
 
     * read the SAR named by tag 0.1 ns before its switch opens
-    let point = floor((falling + 0.2e-9)/25e-12 + 0.5)
+    let point = floor((falling + 0.2e-9)/0.1e-9 + 0.5)
     if tagged[flag] gt 0.5
       let samples[conversions] = sar1[point]
     else

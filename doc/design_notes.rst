@@ -141,6 +141,31 @@ Overstress at every clock edge
    overshoot with a stronger driver, are the next steps. The row stays in
    ``signoff/pending`` with its best figure.
 
+Thick-oxide devices cleared the switch but not its drivers
+   A seventh attempt, following the review's finding C1, was simulated on
+   the schematic in a copy of the project, with the overstress testbench
+   changed there to hold each thick-oxide device against 5.0 V (the kit's
+   documentation gives VGS up to 5.5 V for the 5.0 V/10.5 V devices) and
+   each core device against the supply. The charge pump, lift, lift
+   release and lift clear became 5 V pfets (l = 0.5 um), the bottom-plate
+   reset and the turn-off device 5 V nfets, and a core nfet cascode in its
+   own isolated p-well, with a 2 um MIM capacitor on its source, replaced
+   the guard. The switch's own devices then kept 45.9 mV of headroom at
+   ss_hot and more at every other corner, and the largest pair of a thick
+   device was 2.62 V. The row still missed by 63.6 to 78.0 mV, now on the
+   track-clock drivers alone: each driver output rests at a rail and is
+   kicked past it by its input edge through the gate-drain capacitance
+   (72 to 93 mV on the unchanged design). The switch's gate rose to 90 %
+   in 1.20 ns against 0.43 ns, the aperture at ss_cold rose from 173.6 to
+   229.4 ps on the schematic, where the extracted core reads 406.6 ps
+   against 500, and the track bandwidth at ss_hot fell from 1.385 to
+   1.327 GHz. Thick-oxide drivers (four times wider) put the aperture at
+   618 ps. The change would add 24 thick-oxide devices with their own
+   wells to the drawn core and still leave the row missed, so it was not
+   taken into the design. The runs were ``signoff sim`` of ``overstress``
+   at all five corners, ``bandwidth`` at ss_hot, ``clkgen`` at ss_cold and
+   ff_cold and ``interleave`` at ss_cold and ff_hot, in that copy.
+
 Buffer noise
 ------------
 
@@ -273,6 +298,21 @@ phase margin 73.8 deg (ff_cold), SFDR 62.07 dBc and SINAD 62.06 dB (ff_hot),
 power 6.98 mW at tt, channel offset difference 3 sigma -6.17 and +5.76 mV
 (40 samples at tt), track bandwidth 1.173 GHz (ss_hot), wake-up 85 to
 105 ns, residue error 0.24 mV at ss_cold.
+
+The estimate left out the buffer's noise in track
+   While a channel tracks, the buffer's own noise reaches the hold
+   capacitors through the follower's gate capacitances, the closed switch
+   and the 25 ohm source, and is held when the switch opens. The noise
+   testbench now measures it with a track-mode ``.noise`` of each channel:
+   the kit's switch device with its gate lifted by the supply, noiseless
+   source resistors, and the switches' own noise taken out, because the
+   kT/C term already holds it. The integral runs to 100 GHz, because the
+   follower's body resistance still adds noise above 10 GHz through its
+   junctions (15.4 uV to 10 GHz, 20.9 uV to 100 GHz, 23.0 uV to 1 THz). It
+   is referred to the output through the buffer gain from an ac run in the
+   same deck. At tt it is 20.9 uV differential at the hold nodes, 19.8 uV at
+   the output, and it moves the estimate from 178.6 to 179.7 uV rms per
+   channel (``signoff sim`` of ``noise``).
 
 Crossed corners
 ---------------
@@ -476,11 +516,22 @@ The interleaved record through d_cosim was too slow
    records agreed with the timed sources' (SINAD 65.13 against 65.16 dB at
    tt, 67.01 against 66.91 at ss_cold, 58.86 against 58.84 at ff_hot;
    aperture within 0.9 ps), but each run took 50 to 84 % more CPU (742 s
-   against 493 s at tt), with about 50 % more time points. The whole
-   signoff is already over its CPU allowance, so the interleave testbench
-   keeps its timed SAR sources and only the startup testbench runs the
-   sequencer. Run with a planted wrong tag, the sequenced record read a
-   SINAD of 49.0 dB and an aperture of -9725 ps.
+   against 493 s at tt), with about 50 % more time points. Run with a
+   planted wrong tag, the sequenced record read a SINAD of 49.0 dB and an
+   aperture of -9725 ps.
+
+   The cost did not come from the sequencer or its bridges. The timed deck
+   with one ``d_pullup`` driving one ``d_buffer``, and no bridge to the
+   analog nets, took 67 % more time points over 400 ns at tt than the timed
+   deck alone, with waveforms within 0.7 mV. ngspice lowers trtol from 7 to
+   1 whenever a deck holds an XSPICE device, unless ``xtrtol`` is set. The
+   interleave and startup testbenches now set ``xtrtol=7``, the value that
+   every other testbench runs with. The sequenced interleave run then took
+   352 s of CPU at tt (SINAD 65.04 dB, aperture 265.7 ps, ``signoff sim`` of
+   ``interleave``), and the startup run 89 s with a 0.1 ns step in place of
+   25 ps (wake-up 167.7 ns at tt and ss_cold). Both testbenches now run the
+   sequencer, and the timed SAR sources remain only in the overstress
+   testbench and the budget session.
 
 Testbenches
 -----------

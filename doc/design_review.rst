@@ -57,8 +57,7 @@ First review
      - ``interleave`` prints the aperture delay from the fundamental's phase,
        which a swap moves by about 10 ns. The startup testbench runs the
        sequencer through ``d_cosim`` and builds its record from the
-       sequencer's conv and tag outputs. The interleaved record does not yet,
-       because d_cosim made it 50 to 84 % slower.
+       sequencer's conv and tag outputs, and so does the interleaved record.
      - ``aperture`` row (0 to 500 ps), ``tests/test_spectrum.py``, and the
        logic fault ``tag_wrong_phase`` (tag taken from the wrong phase of q),
        which the sequencer's testbench catches.
@@ -407,9 +406,10 @@ switch in place of the bootstrapped one.
        gate-source capacitance while tracking and is sampled with it, about
        26.5 uV differential at tt, which the hold-mode estimate leaves out.
      - low
-     - Not added to the estimate yet. Added in quadrature it moves 178.6 uV
-       to about 180.6 uV.
-     - listed in ``signoff/pending`` with the noise estimate
+     - The noise testbench measures the term with a track-mode ``.noise``
+       of each channel and adds it in quadrature: 19.8 uV at the output,
+       179.7 uV in total at tt.
+     - ``noise``, ``tests/test_noise_total.py``
 
 Review of the sampling path after extraction
 --------------------------------------------
@@ -443,8 +443,12 @@ testbenches the aperture was 336 ps at ss_cold, the clock race at least
      - None in this change, which does not touch the row. The row was
        missed before it (six recorded attempts in the design notes) and
        stays in ``signoff/pending``. The reviewer's proposed fix, thick-oxide
-       devices for the charge pump, lift and guard, is a redesign of the
-       switch of its own.
+       devices for the charge pump, lift and guard, was simulated later on
+       the schematic in a copy of the project. It cleared the switch's own
+       devices at every corner, but the row still missed by 64 to 78 mV on
+       the track-clock drivers, whose outputs are kicked past the rails by
+       their input edges, and it slowed the gate, so it was not taken (the
+       design notes give the figures).
      - ``overstress``, listed in ``signoff/pending``
    * - C2
      - With clk at the port, a 50 ps clock edge kicks the retiming gate's

@@ -220,3 +220,20 @@ def test_largest_sample_needs_its_transient():
 def test_unrecorded_sample_fails():
     with pytest.raises(bench.MeasureError):
         bench.agreement_db(3, -60.0, {0: -90.0, 1: -70.0, 2: -60.0})
+
+
+def test_whole_circuit_deck_resolves_every_include():
+    text = bench.expand(os.path.join(bench.ROOT, "benches", "interleave.sp"))
+    assert "$ROOT" not in text
+    assert ".include" not in text.lower()
+    assert f'sim_args=["{bench.ROOT}/build/seq/bentis_seq.vvp"]' in text
+    assert "bentis_sar_load" in text
+
+
+def test_whole_circuit_deck_fails_on_a_missing_include(tmp_path, monkeypatch):
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.parent.mkdir()
+    deck.write_text("* deck\n.include $ROOT/benches/absent.spice\n")
+    monkeypatch.setattr(bench, "ROOT", str(tmp_path))
+    with pytest.raises(OSError):
+        bench.expand(str(deck))

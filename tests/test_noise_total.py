@@ -24,14 +24,26 @@ def poly_lines(ohm=2000.0, temperature_c=27.0, scale=1.0):
     return [f"poly_ohm = {ohm}", f"poly_density = {scale * thermal_density(ohm, temperature_c):.6e}"]
 
 
+def channel_lines(buffer=(100.0, 100.0), gain=(0.9, 0.9), track=(20.0, 20.0)):
+    return ([f"buffer_noise_uv = {value}" for value in buffer] + [f"buffer_gain = {value}" for value in gain]
+            + [f"track_noise_uv = {value}" for value in track])
+
+
 def test_ktc_of_one_picofarad():
     # 2kT/C at 27 C and 1 pF is 91 uV rms differential
-    assert noise_total.total_noise(1e-12, 1e-9, 26.85) == pytest.approx(91.0, abs=0.1)
+    assert noise_total.total_noise(1e-12, 1e-9, 1e-9, 26.85) == pytest.approx(91.0, abs=0.1)
 
 
 def test_buffer_adds_in_power():
-    total = noise_total.total_noise(1e-12, 150.0, 26.85)
+    total = noise_total.total_noise(1e-12, 150.0, 1e-9, 26.85)
     assert total == pytest.approx(math.hypot(91.0, 150.0), abs=0.1)
+
+
+def test_track_term_adds_in_power():
+    # 91, 150 and 60 uV make 185.4 uV
+    total = noise_total.total_noise(1e-12, 150.0, 60.0, 26.85)
+    assert total == pytest.approx(185.4, abs=0.1)
+    assert noise_total.total_noise(1e-12, 60.0, 150.0, 26.85) == pytest.approx(total, abs=1e-9)
 
 
 def write(folder, lines):
@@ -39,17 +51,48 @@ def write(folder, lines):
         handle.write("\n".join(lines) + "\n")
 
 
+def run_main(folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(sys, "argv", ["noise_total.py", str(folder)])
+    status = noise_total.main()
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed.setdefault(name, []).append(float(value))
+    return status, printed
+
+
 @pytest.mark.parametrize("order", [(120.0, 60.0), (60.0, 120.0)])
 def test_each_channel_printed_in_order(tmp_path, capsys, monkeypatch, order):
-    write(tmp_path, ["hold_cap_ff = 1100", f"buffer_noise_uv = {order[0]}", f"buffer_noise_uv = {order[1]}"]
+    write(tmp_path, ["hold_cap_ff = 1100"] + channel_lines(buffer=order) + poly_lines())
+    status, printed = run_main(tmp_path, capsys, monkeypatch)
+    assert status == 0
+    expected = [noise_total.total_noise(1.1e-12, value, 18.0, 27) for value in order]
+    assert printed["noise_uv"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("track, gain", [((30.0, 50.0), (0.9, 0.8)), ((50.0, 30.0), (0.8, 0.9))])
+def test_track_term_through_the_buffer_gain(tmp_path, capsys, monkeypatch, track, gain):
+    # 30 uV at 0.9 is 27 uV at the output, 50 uV at 0.8 is 40 uV
+    write(tmp_path, ["hold_cap_ff = 1000"] + channel_lines(buffer=(150.0, 150.0), gain=gain, track=track)
           + poly_lines())
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(sys, "argv", ["noise_total.py", str(tmp_path)])
-    assert noise_total.main() == 0
-    lines = capsys.readouterr().out.splitlines()
-    printed = [float(line.split(" = ")[1]) for line in lines if line.startswith("noise_uv")]
-    expected = [noise_total.total_noise(1.1e-12, value, 27) for value in order]
-    assert printed == pytest.approx(expected, abs=0.01)
+    status, printed = run_main(tmp_path, capsys, monkeypatch)
+    assert status == 0
+    expected = [27.0, 40.0] if track[0] == 30.0 else [40.0, 27.0]
+    assert printed["track_output_uv"] == pytest.approx(expected, abs=0.001)
+    ktc = math.sqrt(2 * noise_total.BOLTZMANN * 300.15 / 1e-12) * 1e6
+    totals = [math.sqrt(ktc**2 + 150.0**2 + value**2) for value in expected]
+    assert printed["noise_uv"] == pytest.approx(totals, abs=0.01)
+
+
+def test_known_log(tmp_path, capsys, monkeypatch):
+    # value lines of a tt run with the ngspice lines around them
+    with open(os.path.join(CASES, "noise_known.log")) as handle:
+        write(tmp_path, handle.read().splitlines())
+    status, printed = run_main(tmp_path, capsys, monkeypatch)
+    assert status == 0
+    assert printed["track_output_uv"] == pytest.approx([19.843, 19.843], abs=0.001)
+    assert printed["noise_uv"] == pytest.approx([179.735, 179.735], abs=0.001)
 
 
 @pytest.mark.parametrize("lines", [
@@ -59,14 +102,49 @@ def test_each_channel_printed_in_order(tmp_path, capsys, monkeypatch, order):
     ["hold_cap_ff = 1100", "buffer_noise_uv = abc", "buffer_noise_uv = 100"],
 ])
 def test_missing_or_garbled_fails(tmp_path, monkeypatch, lines):
-    write(tmp_path, lines)
+    write(tmp_path, lines + channel_lines()[2:] + poly_lines())
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(sys, "argv", ["noise_total.py", str(tmp_path)])
     assert noise_total.main() == 1
 
 
+@pytest.mark.parametrize("change", [
+    {"track": (20.0,)},
+    {"track": ()},
+    {"track": (20.0, 20.0, 20.0)},
+    {"track": (20.0, "nan")},
+    {"track": (20.0, "inf")},
+    {"track": ("", 20.0)},
+    {"track": (20.0, "0")},
+    {"track": (20.0, "-20")},
+    {"track": (20.0, "abc")},
+    {"gain": (0.9,)},
+    {"gain": (0.9, 0.9, 0.9)},
+    {"gain": (0.9, "0")},
+    {"gain": (0.9, "-0.9")},
+    {"gain": (0.9, "nan")},
+    {"gain": (0.9, 1.8)},
+])
+def test_missing_doubled_or_garbled_track_values_fail(tmp_path, capsys, monkeypatch, change):
+    write(tmp_path, ["hold_cap_ff = 1100"] + channel_lines(**change) + poly_lines())
+    status, printed = run_main(tmp_path, capsys, monkeypatch)
+    assert status == 1
+    assert "noise_uv" not in printed
+
+
+def test_every_switch_is_taken_out_of_the_track_noise():
+    # the switches' noise belongs to kT/C, so each track-mode switch and copy is subtracted
+    with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
+        deck = handle.read()
+    switches = re.findall(r"^(xsw\d[pn]|xdm\d[pn]) ", deck, re.M)
+    print(f"track-mode switches: {switches}")
+    assert len(switches) == 8
+    for name in switches:
+        assert deck.count(f'"onoise_total.m.{name}.msky130_fd_pr__nfet_01v8"^2') == 1, name
+
+
 def test_missing_temperature_fails(tmp_path, monkeypatch):
-    write(tmp_path, ["hold_cap_ff = 1100", "buffer_noise_uv = 100", "buffer_noise_uv = 100"] + poly_lines())
+    write(tmp_path, ["hold_cap_ff = 1100"] + channel_lines() + poly_lines())
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     monkeypatch.setattr(sys, "argv", ["noise_total.py", str(tmp_path)])
     assert noise_total.main() == 1
@@ -108,15 +186,14 @@ def test_unpaired_resistor_lines_fail(ohms, densities):
     ["poly_ohm = 2000", "poly_density = 0"],
 ])
 def test_missing_or_garbled_resistor_lines_fail(tmp_path, monkeypatch, extra):
-    write(tmp_path, ["hold_cap_ff = 1100", "buffer_noise_uv = 100", "buffer_noise_uv = 100"] + extra)
+    write(tmp_path, ["hold_cap_ff = 1100"] + channel_lines() + extra)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(sys, "argv", ["noise_total.py", str(tmp_path)])
     assert noise_total.main() == 1
 
 
 def test_doubled_resistor_noise_fails_the_estimate(tmp_path, monkeypatch):
-    write(tmp_path, ["hold_cap_ff = 1100", "buffer_noise_uv = 100", "buffer_noise_uv = 100"]
-          + poly_lines(scale=math.sqrt(2)))
+    write(tmp_path, ["hold_cap_ff = 1100"] + channel_lines() + poly_lines(scale=math.sqrt(2)))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(sys, "argv", ["noise_total.py", str(tmp_path)])
     assert noise_total.main() == 1

@@ -47,7 +47,7 @@ The whole-circuit testbenches model that driver with a turn-on delay of 0.973 ns
 
 ## Whole-circuit testbenches
 
-The startup testbench runs this sequencer inside ngspice through d_cosim with Icarus. The interleave testbench still times its SAR loads with sources, because the sequenced record took 50 to 84 % more CPU than the sign-off can carry. `make build/seq/bentis_seq.vvp` (a prerequisite of `make check`) compiles it, and the testbenches load it from `$ROOT/build/seq/bentis_seq.vvp`, so you must rebuild it after every change to `bentis_seq.sv`. It takes `clk`, `q`, `en` and `rst_n_async` through bridges at half the supply, drives the core's `rst_n` and the bias's `en` at the supply through 1 kohm, and drives both SAR loads at 3.3 V through the SAR driver model above. Each record is built from `conv<k>` and `tag`. For every conversion the testbench reads the SAR named by `tag`, 0.1 ns before that SAR's switch opens, so a swapped channel order or a wrong tag scrambles the record. Note that a reset held low from time zero does not reach the sequencer through d_cosim, and its flip-flops then stay unknown until the logic clears them, so the testbenches assert `rst_n_async` only after the start.
+The interleave and startup testbenches run this sequencer inside ngspice through d_cosim with Icarus. Each sets `xtrtol=7`, because ngspice otherwise lowers trtol from 7 to 1 in any deck with an XSPICE device and takes 60 % more time points. `make build/seq/bentis_seq.vvp` (a prerequisite of `make check`) compiles it, and the testbenches load it from `$ROOT/build/seq/bentis_seq.vvp`, so you must rebuild it after every change to `bentis_seq.sv`. It takes `clk`, `q`, `en` and `rst_n_async` through bridges at half the supply, drives the core's `rst_n` and the bias's `en` at the supply through 1 kohm, and drives both SAR loads at 3.3 V through the SAR driver model above. Each record is built from `conv<k>` and `tag`. For every conversion the testbench reads the SAR named by `tag`, 0.1 ns before that SAR's switch opens, so a swapped channel order or a wrong tag scrambles the record. Note that a reset held low from time zero does not reach the sequencer through d_cosim, and its flip-flops then stay unknown until the logic clears them, so the testbenches assert `rst_n_async` only after the start.
 
 ## Verification
 
