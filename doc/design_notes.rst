@@ -166,6 +166,12 @@ Thick-oxide devices cleared the switch but not its drivers
    at all five corners, ``bandwidth`` at ss_hot, ``clkgen`` at ss_cold and
    ff_cold and ``interleave`` at ss_cold and ff_hot, in that copy.
 
+   The row is out of reach in this architecture, because a driver that
+   switches a rail-to-rail clock in tens of picoseconds couples its input
+   edge past the rail, and the row allows no excursion. Attempts 3, 5 and 7
+   are kept as the row's out-of-reach records, and the row stays printed as
+   missed with its best figure.
+
 Buffer noise
 ------------
 
@@ -573,7 +579,25 @@ The whole signoff took more CPU time than allowed
 
    Without their maximum step, the bandwidth testbench took 240 s instead
    of about 150 s at ss_hot (the same 1.0976 GHz), and the ringing testbench
-   read a kick of 103 mV where the others read 0.9 mV, so both keep it.
+   read a kick of 103 mV where the others read 0.9 mV, so both keep it. The
+   bandwidth run without it was slower only because its 2 ps print step
+   then set the maximum step. With a 0.1 ns print step and a 20 ps maximum
+   step it reads 1.0969 GHz at ss_hot in 41 s of CPU, against 1.0976 GHz in
+   106 s with 5 ps (10 ps gave 1.0984 GHz and 50 ps 1.0999 GHz).
+
+   The budget session's trtol was tried at 14 and 28 on four recorded
+   samples (ss_cold, ss_hot and tt). At 14 the skew moved by up to 0.28 ps
+   and the predicted image by up to 1.5 dB on images near -75 dBc, and the
+   one sample timed against its own baseline ran 17 % faster. At 28 it was
+   23 % faster and moved the skew by 0.4 ps. Neither was kept. The same
+   session read 28.4 s and 36.7 s of CPU in two runs on a lightly loaded
+   machine, so a CPU figure of the whole signoff carries noise of that order
+   from the host.
+
+   With trtol kept at 7 in the sequenced testbenches (Sequencer, above) and
+   the bandwidth testbench's 20 ps step, the CI run of commit d07a26c took
+   119 CPU-minutes for both configurations and 1145 s wall on 8 cores
+   (``signoff/bentis.toml`` 114, ``signoff/bentis_core.toml`` 4.5).
 
    The same runs showed that the break points around each read edge, which
    ran to 0.6 ns after it, ended before the ss_cold sampling instant while

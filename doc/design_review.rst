@@ -335,8 +335,10 @@ from a fresh clone. Its findings and what the design now carries:
        the kit's mult, which scales that draw to the whole width. The
        budget session's own settings were tried one at a time and none saved
        more than a few percent without moving its figures (design notes).
-       The whole signoff of both configurations is still above
-       150 CPU-minutes and stays in ``signoff/pending``.
+       The interleave and startup testbenches keep trtol at 7 with the
+       sequencer in them, and the bandwidth testbench runs with a 20 ps
+       maximum step, so the whole CI run of commit d07a26c took
+       119 CPU-minutes, 1145 s wall.
      - CI log (wall and CPU time of every configuration)
    * - V6
      - The stability testbench reads the shunt's gm by device name, which
