@@ -34,51 +34,40 @@ cw0n out0n 0 100f
 cw1p out1p 0 100f
 cw1n out1n 0 100f
 
-* track each channel from its own source
-* This copy has its own bias, so that the hold-mode figures above see exactly the bias loading of the chip.
+* bias of the track-mode copies
+* The copies have their own bias, so that the hold-mode figures above see exactly the bias loading of the chip.
 iref_track vdd ibias_track 20u
 xbias_track vdd 0 en ibias_track vbn_track vbp_track vcas_track bentis_bias
 
-* close channel 0's switches
+* a channel in track, its switches closed
 * The source resistors are noiseless and the switches' noise is taken out of the total below,
 * because both belong to the kT/C term. A dc source from input to gate stands in for the bootstrap
 * capacitor, and the switch's bulk is its input, as its isolated well is in track.
+.subckt track_channel vdd srcp srcn holdp holdn outp outn vbn vbp vcas
+rtp srcp inp 25 noisy=0
+rtn srcn inn 25 noisy=0
+vgp gatep inp dc {vdd}
+vgn gaten inn dc {vdd}
+xswp inp gatep holdp inp sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ sampling switch size
+xswn inn gaten holdn inn sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ sampling switch size
+xdmp inn 0 holdp 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ copy of switch
+xdmn inp 0 holdn 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ copy of switch
+xtp holdp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xtn holdn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xtbuf vdd 0 holdp holdn outp outn vbn vbp vcas bentis_fvf
+xtsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xtsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+ctwp outp 0 100f
+ctwn outn 0 100f
+.ends
+
+* both channels in track, each from its own source
 vt0p src0p 0 dc 0.45 ac 1
 vt0n src0n 0 dc 0.45 ac 1 180
-rt0p src0p in0p 25 noisy=0
-rt0n src0n in0n 25 noisy=0
-vg0p gate0p in0p dc {vdd}
-vg0n gate0n in0n dc {vdd}
-xsw0p in0p gate0p track0p in0p sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ sampling switch size
-xsw0n in0n gate0n track0n in0n sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ sampling switch size
-xdm0p in0n 0 track0p 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ copy of switch
-xdm0n in0p 0 track0n 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ copy of switch
-xt0p track0p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xt0n track0n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xtbuf0 vdd 0 track0p track0n trackout0p trackout0n vbn_track vbp_track vcas_track bentis_fvf
-xts0p trackout0p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xts0n trackout0n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-ctw0p trackout0p 0 100f
-ctw0n trackout0n 0 100f
-
-* close channel 1's switches, built as channel 0
+xtrack0 vdd src0p src0n track0p track0n trackout0p trackout0n vbn_track vbp_track vcas_track track_channel
 vt1p src1p 0 dc 0.45 ac 1
 vt1n src1n 0 dc 0.45 ac 1 180
-rt1p src1p in1p 25 noisy=0
-rt1n src1n in1n 25 noisy=0
-vg1p gate1p in1p dc {vdd}
-vg1n gate1n in1n dc {vdd}
-xsw1p in1p gate1p track1p in1p sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ sampling switch size
-xsw1n in1n gate1n track1n in1n sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ sampling switch size
-xdm1p in1n 0 track1p 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ copy of switch
-xdm1n in1p 0 track1n 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 as=6.96 ad=5.22 ps=50.32 pd=37.74 $ copy of switch
-xt1p track1p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xt1n track1n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xtbuf1 vdd 0 track1p track1n trackout1p trackout1n vbn_track vbp_track vcas_track bentis_fvf
-xts1p trackout1p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xts1n trackout1n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-ctw1p trackout1p 0 100f
-ctw1n trackout1n 0 100f
+xtrack1 vdd src1p src1n track1p track1n trackout1p trackout1n vbn_track vbp_track vcas_track track_channel
 
 * one lone resistor of each kit poly type in the buffer and its bias
 * The kit's poly resistors carry their own thermal noise in these models, so no copy of it is added to
@@ -125,18 +114,14 @@ echo "buffer_gain = $&gain1"
 * The follower's body resistance still adds noise above 10 GHz through its junctions, so the
 * integral runs to 100 GHz. Each device's share is kept, so that the switches' own noise can be
 * taken out in power.
-noise v(track0p,track0n) vt0p dec 20 1k 100g 1
-set noiseplot = $curplot
-let all0 = {$noiseplot}.onoise_total^2
-let switch0 = {$noiseplot}."onoise_total.m.xsw0p.msky130_fd_pr__nfet_01v8"^2 + {$noiseplot}."onoise_total.m.xsw0n.msky130_fd_pr__nfet_01v8"^2 + {$noiseplot}."onoise_total.m.xdm0p.msky130_fd_pr__nfet_01v8"^2 + {$noiseplot}."onoise_total.m.xdm0n.msky130_fd_pr__nfet_01v8"^2
-let track0 = sqrt(all0 - switch0)*1e6
-echo "track_noise_uv = $&track0"
-noise v(track1p,track1n) vt1p dec 20 1k 100g 1
-set noiseplot = $curplot
-let all1 = {$noiseplot}.onoise_total^2
-let switch1 = {$noiseplot}."onoise_total.m.xsw1p.msky130_fd_pr__nfet_01v8"^2 + {$noiseplot}."onoise_total.m.xsw1n.msky130_fd_pr__nfet_01v8"^2 + {$noiseplot}."onoise_total.m.xdm1p.msky130_fd_pr__nfet_01v8"^2 + {$noiseplot}."onoise_total.m.xdm1n.msky130_fd_pr__nfet_01v8"^2
-let track1 = sqrt(all1 - switch1)*1e6
-echo "track_noise_uv = $&track1"
+foreach channel 0 1
+  noise v(track{$channel}p,track{$channel}n) vt{$channel}p dec 20 1k 100g 1
+  set noiseplot = $curplot
+  let total = {$noiseplot}.onoise_total^2
+  let switches = {$noiseplot}."onoise_total.m.xtrack{$channel}.xswp.msky130_fd_pr__nfet_01v8"^2 + {$noiseplot}."onoise_total.m.xtrack{$channel}.xswn.msky130_fd_pr__nfet_01v8"^2 + {$noiseplot}."onoise_total.m.xtrack{$channel}.xdmp.msky130_fd_pr__nfet_01v8"^2 + {$noiseplot}."onoise_total.m.xtrack{$channel}.xdmn.msky130_fd_pr__nfet_01v8"^2
+  let track = sqrt(total - switches)*1e6
+  echo "track_noise_uv = $&track"
+end
 
 * each lone resistor's value and noise density at 1 MHz
 foreach index 0 1 2

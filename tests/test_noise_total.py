@@ -136,11 +136,13 @@ def test_every_switch_is_taken_out_of_the_track_noise():
     # the switches' noise belongs to kT/C, so each track-mode switch and copy is subtracted
     with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
         deck = handle.read()
-    switches = re.findall(r"^(xsw\d[pn]|xdm\d[pn]) ", deck, re.M)
+    channel = deck[deck.index(".subckt track_channel"):deck.index(".ends", deck.index(".subckt track_channel"))]
+    switches = re.findall(r"^(xsw[pn]|xdm[pn]) ", channel, re.M)
     print(f"track-mode switches: {switches}")
-    assert len(switches) == 8
+    assert len(switches) == 4
+    assert len(re.findall(r"^xtrack[01] .* track_channel$", deck, re.M)) == 2
     for name in switches:
-        assert deck.count(f'"onoise_total.m.{name}.msky130_fd_pr__nfet_01v8"^2') == 1, name
+        assert deck.count(f'"onoise_total.m.xtrack{{$channel}}.{name}.msky130_fd_pr__nfet_01v8"^2') == 1, name
 
 
 def test_missing_temperature_fails(tmp_path, monkeypatch):
