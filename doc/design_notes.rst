@@ -529,7 +529,9 @@ The interleaved record through d_cosim was too slow
    The cost did not come from the sequencer or its bridges. The timed deck
    with one ``d_pullup`` driving one ``d_buffer``, and no bridge to the
    analog nets, took 67 % more time points over 400 ns at tt than the timed
-   deck alone, with waveforms within 0.7 mV. ngspice lowers trtol from 7 to
+   deck alone. With an adc_bridge on a constant node in its place, the
+   outputs and bias lines stayed within 0.7 mV of the timed deck's over
+   150 ns. ngspice lowers trtol from 7 to
    1 whenever a deck holds an XSPICE device, unless ``xtrtol`` is set. The
    interleave and startup testbenches now set ``xtrtol=7``, the value that
    every other testbench runs with. The sequenced interleave run then took
