@@ -599,7 +599,12 @@ The whole signoff took more CPU time than allowed
    With trtol kept at 7 in the sequenced testbenches (Sequencer, above) and
    the bandwidth testbench's 20 ps step, the CI run of commit d07a26c took
    119 CPU-minutes for both configurations and 1145 s wall on 8 cores
-   (``signoff/bentis.toml`` 114, ``signoff/bentis_core.toml`` 4.5).
+   (``signoff/bentis.toml`` 114, ``signoff/bentis_core.toml`` 4.5). The CI
+   run of commit 4818245, which simulates the same circuits with the same
+   steps, took 150 CPU-minutes and 1441 s wall (``signoff/bentis.toml``
+   144, ``signoff/bentis_core.toml`` 5.6). The host alone moves the figure
+   that much, so the allowance is met with no margin to spare in a slow
+   run.
 
    The same runs showed that the break points around each read edge, which
    ran to 0.6 ns after it, ended before the ss_cold sampling instant while

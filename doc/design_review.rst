@@ -338,7 +338,9 @@ from a fresh clone. Its findings and what the design now carries:
        The interleave and startup testbenches keep trtol at 7 with the
        sequencer in them, and the bandwidth testbench runs with a 20 ps
        maximum step, so the whole CI run of commit d07a26c took
-       119 CPU-minutes, 1145 s wall.
+       119 CPU-minutes, 1145 s wall. The CI run of commit 4818245, with the
+       same simulations, took 150 CPU-minutes, 1441 s wall, so the
+       allowance holds with no margin on a slow host.
      - CI log (wall and CPU time of every configuration)
    * - V6
      - The stability testbench reads the shunt's gm by device name, which
