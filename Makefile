@@ -5,11 +5,15 @@ PYTHON ?= python3
 CONFIG := signoff/bentis.toml
 CORNER ?= tt
 JOBS ?= 2
+LAYOUT_CELLS := bentis_bootsw bentis_hold bentis_clkgen bentis_fvf bentis_bias bentis_core bentis_top
+MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+SCHEMATICS := $(wildcard spice/*.spice)
+EXTRACTED := build/extracted/bentis_top_merged.spice build/extracted/bentis_core_merged.spice
 
 .PHONY: check test signoff interleave bench lock results
 
 # unit tests, then the whole sign-off
-check: test extract build/seq/bentis_seq.vvp signoff
+check: test $(EXTRACTED) build/seq/bentis_seq.vvp signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -18,16 +22,17 @@ test:
 signoff:
 	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/corners\.toml$$'); do \
 	    echo "signoff run $$config"; \
+	    mkdir -p build/signoff; git describe --always --abbrev=12 --dirty > build/signoff/$$(basename $$config .toml).commit; \
 	    TIMEFORMAT="signoff run $$config took %R s wall, %U s user and %S s system CPU"; \
 	    time signoff run $$config; \
 	done
 
 # the main job: the interleaved record at one corner
-interleave:
+interleave: $(EXTRACTED) build/seq/bentis_seq.vvp
 	signoff sim $(CONFIG) interleave --corner $(CORNER)
 
 # any bench at one corner, as in make bench BENCH=clkgen CORNER=ss_cold
-bench:
+bench: $(EXTRACTED) build/seq/bentis_seq.vvp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 lock:
@@ -36,13 +41,13 @@ lock:
 # the error budget's predicted image for every tt sample, the record that the
 # budget bench's agreement figure compares against (model/budget_sweep.csv)
 .PHONY: budget-sweep
-# The sim exits non-zero because the agreement row has nothing to read during the
-# sweep, so its status is left to the record's writer, which fails on any missing sample.
-# With --corner tt the mismatch SNR rows run their 40 samples at tt too, so each sample
-# is simulated twice (81 sessions); the writer reads the plain set.
-budget-sweep:
-	-BENTIS_BUDGET_SWEEP=1 signoff sim $(CONFIG) budget --corner tt --samples 40 -j $(JOBS) --out build/budget-sweep
-	$(PYTHON) benches/budget_sweep.py build/budget-sweep/spec/budget 40 model/budget_sweep.csv
+# The nominal run (sample 0) and the 40 mismatch samples are two runs, each emptying its
+# own folder, so the nominal one is copied beside the samples before the record is written.
+budget-sweep: $(EXTRACTED) build/seq/bentis_seq.vvp
+	signoff sim $(CONFIG) budget_sweep --corner tt --samples 0 --out build/budget-sweep-nominal
+	signoff sim $(CONFIG) budget_sweep --corner tt --samples 40 -j $(JOBS) --out build/budget-sweep
+	cp -r build/budget-sweep-nominal/spec/budget_sweep/tt build/budget-sweep/spec/budget_sweep/tt
+	$(PYTHON) benches/budget_sweep.py build/budget-sweep/spec/budget_sweep 40 model/budget_sweep.csv
 
 # write the README's results table from the last signoff run
 results:
@@ -51,29 +56,36 @@ results:
 # the datasheet's plots from the last signoff run (needs matplotlib)
 .PHONY: plots
 plots:
-	$(PYTHON) doc/plots.py build/signoff/bentis/spec "signoff run of commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) doc/plots.py build/signoff/bentis/spec "signoff run of commit $$(cut -c1-12 build/signoff/bentis.commit)"
 
 # the sequencer compiled for Icarus, which the whole-circuit benches run through d_cosim
 build/seq/bentis_seq.vvp: rtl/bentis_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
-# the core's layout from the kit's device generators (Magic in batch)
+# every layout cell, the core and the top level (Magic in batch, one run a cell)
 # Stale cells would be read back in place of new ones, so the folder starts empty.
-.PHONY: layout layout-png
-layout:
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-	    ../../layout/bentis_core.tcl </dev/null >magic.log 2>&1; grep '^layout:' magic.log; \
-	    test -s bentis_core.gds || { grep -i error magic.log | tail -5; exit 1; }
+# Each run reads the cells that the runs before it saved.
 
-# the core's extracted netlist, its parallel fingers merged for simulation speed
+.PHONY: layout extract layout-png
+layout: build/layout/bentis_top.gds
+
+build/layout/bentis_top.gds: layout/draw.tcl $(addprefix layout/,$(addsuffix .tcl,$(LAYOUT_CELLS)))
+	rm -rf build/layout && mkdir -p build/layout
+	@set -e; cd build/layout; for cell in $(LAYOUT_CELLS); do \
+	    echo "layout: drawing $$cell"; \
+	    $(MAGIC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1 || true; \
+	    test -s $$cell.gds || { echo "layout: $$cell.gds was not written"; grep -i error $$cell.log | tail -5; exit 1; }; \
+	done
+
+# the extracted netlists, their parallel fingers merged for simulation speed
 # A flat finger-by-finger netlist ran the budget session six times slower.
-.PHONY: extract
-extract: layout
-	signoff extract signoff/bentis_core.toml -D merged= --out build/signoff/extract --to build/extracted
-	$(PYTHON) layout/merge_fingers.py build/extracted/bentis_core.spice build/extracted/bentis_core_merged.spice
+extract: $(EXTRACTED)
+
+build/extracted/bentis_%_merged.spice: build/layout/bentis_top.gds $(SCHEMATICS) layout/merge_fingers.py
+	signoff extract signoff/bentis_$*.toml -D merged= --out build/signoff/extract-$* --to build/extracted
+	$(PYTHON) layout/merge_fingers.py build/extracted/bentis_$*.spice $@
 
 # the picture in doc/ from the built layout
-layout-png:
-	$${PYTHON_EXE:-python3} layout/plot.py build/layout/bentis_core.gds doc/layout.png
+layout-png: build/layout/bentis_top.gds
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/bentis_top.gds doc/layout.png

@@ -110,7 +110,6 @@ def deck(header, netlist):
         f".include {ROOT}/spice/bentis_channel.spice",
         f".include {ROOT}/spice/bentis_core.spice",
         f".include {ROOT}/spice/bentis_top.spice",
-        f".include {ROOT}/spice/bentis_wires.spice",
         f".include {ROOT}/benches/sar_load.spice",
         "vdd vdd 0 {vdd}",
         "iref vdd ibias 20u",
@@ -378,8 +377,8 @@ def main():
             print(f"{flag} = {spurs[flag]}")
 
     # agreement with the recorded sweep, at tt only, where the sweep was taken
-    # make budget-sweep sets BENTIS_BUDGET_SWEEP while it records the sweep itself.
-    if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("BENTIS_BUDGET_SWEEP"):
+    # The sweep's own bench (--sweep) records the predictions that this compares with.
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and "--sweep" not in sys.argv[1:]:
         seed = os.environ.get("SIGNOFF_SEED", "")
         try:
             sample = int(seed) if seed else 0

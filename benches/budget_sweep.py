@@ -67,7 +67,7 @@ def main():
         print(f"budget_sweep: {error}", file=sys.stderr)
         return 1
     try:
-        write(target, recorded, "signoff sim of the budget bench at tt")
+        write(target, recorded, "signoff sim of the budget_sweep bench at tt")
     except budget_session.MeasureError as error:
         print(f"budget_sweep: the written record does not read back: {error}", file=sys.stderr)
         return 1

@@ -6,12 +6,15 @@ import sys
 
 import numpy as np
 
-# kick instants of out0p, out0n, out1p, out1n, and the time each settles in
-KICKS = (90e-9, 110e-9, 130e-9, 150e-9)
-SETTLE = 19e-9
+# kick instants of out0p, out0n, out1p, out1n, and the window read after each
+KICKS = (100e-9, 120e-9, 140e-9, 160e-9)
+WINDOW = 18e-9
 
-# a response that crosses the settled level by less than this share of its kick does not ring
-CROSSING = 0.01
+# drift of the kicked output over this time before its kick
+BEFORE = 8e-9
+
+# an extremum smaller than this share of the kick is numerical noise, not ringing
+FLOOR = 0.002
 
 
 class RecordError(Exception):
@@ -33,27 +36,44 @@ def read_outputs(path):
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise RecordError(f"{path}: time does not increase")
-    if time[0] > KICKS[0] - 1e-9 or time[-1] < KICKS[-1] + SETTLE:
+    if time[0] > KICKS[0] - BEFORE or time[-1] < KICKS[-1] + WINDOW:
         raise RecordError(f"{path}: record from {time[0]:.3e} to {time[-1]:.3e} s misses a kick")
     return time, [data[:, 2 * index + 1] for index in range(len(KICKS))]
 
 
-def ringing(time, value, kick_time):
-    # kick, then the first dip past the settled level, then the rebound past it
-    before = np.interp(kick_time - 0.1e-9, time, value)
-    window = (time >= kick_time) & (time <= kick_time + SETTLE)
-    trace = value[window]
-    settled = trace[-1]
-    peak_index = int(np.argmax(trace))
-    kick = trace[peak_index] - before
+def extrema(trace):
+    # indices where the slope changes sign
+    slope = np.sign(np.diff(trace))
+    slope[slope == 0] = 1
+    return np.nonzero(slope[1:] != slope[:-1])[0] + 1
+
+
+def ringing(time, kicked, still, kick_time):
+    # the kick's own response, with the unkicked run subtracted
+    response = kicked - still
+    window = (time >= kick_time) & (time <= kick_time + WINDOW)
+    trace = response[window]
+    peak_index = int(np.argmax(np.abs(trace)))
+    kick = trace[peak_index]
     if kick <= 0:
-        raise RecordError(f"no kick at {kick_time:.3e} s")
-    dip_index = peak_index + int(np.argmin(trace[peak_index:]))
-    undershoot = settled - trace[dip_index]
-    if undershoot <= CROSSING * kick:
-        return kick, 0.0
-    rebound = np.max(trace[dip_index:]) - settled
-    return kick, max(rebound, 0.0) / undershoot
+        raise RecordError(f"no upward kick at {kick_time:.3e} s (peak {kick:.3e} V)")
+
+    # drift of the kicked output before its kick
+    quiet = (time >= kick_time - BEFORE) & (time < kick_time)
+    drift = float(np.ptp(kicked[quiet]))
+
+    # undershoot and rebound, the first two extrema after the peak
+    # For the loop's complex pole pair the response after the jump is
+    # exp(-sigma t) cos(omega t + phi), whose successive extrema shrink by
+    # exp(-pi zeta / sqrt(1 - zeta^2)), 8.8 % at zeta 0.61 (60 degrees of phase margin).
+    after = trace[peak_index:]
+    turns = [index for index in extrema(after) if abs(after[index]) > FLOOR * kick]
+    undershoot = next((after[index] for index in turns if after[index] < 0), None)
+    if undershoot is None:
+        return kick, drift, 0.0
+    first = next(index for index in turns if after[index] < 0)
+    rebound = next((after[index] for index in turns if index > first and after[index] > 0), 0.0)
+    return kick, drift, rebound / -undershoot
 
 
 def main():
@@ -62,10 +82,14 @@ def main():
         folder = sys.argv[1]
     print(f"ringing: reading {folder}", file=sys.stderr)
     try:
-        time, outputs = read_outputs(os.path.join(folder, "ringing.txt"))
-        for value, kick_time in zip(outputs, KICKS):
-            kick, ratio = ringing(time, value, kick_time)
+        time, kicked = read_outputs(os.path.join(folder, "ringing_kicked.txt"))
+        still_time, still = read_outputs(os.path.join(folder, "ringing_still.txt"))
+        if still_time.shape != time.shape or np.any(np.abs(still_time - time) > 1e-15):
+            raise RecordError("the kicked and unkicked runs have different time points")
+        for kicked_value, still_value, kick_time in zip(kicked, still, KICKS):
+            kick, drift, ratio = ringing(time, kicked_value, still_value, kick_time)
             print(f"kick_mv = {kick * 1e3:.4f}")
+            print(f"drift_pct = {drift / kick * 100:.3f}")
             print(f"ringing_pct = {ratio * 100:.3f}")
     except RecordError as error:
         print(f"ringing: {error}", file=sys.stderr)

@@ -101,6 +101,25 @@ def channel_sfdr(sample_rate, input_frequency, samples):
     return 10 * math.log10(power[fundamental] / max(spurs.max(), 1e-30))
 
 
+def channel_harmonic(sample_rate, input_frequency, samples, order):
+    # a harmonic folded into the channel's own band, against the fundamental
+    length = len(samples)
+    cycles = int(round(input_frequency / sample_rate * length))
+    fundamental = signal_bin(length, cycles)
+    harmonic = signal_bin(length, order * cycles)
+    if harmonic in (0, fundamental):
+        raise RecordError(f"harmonic {order} falls on bin {harmonic}")
+    _, power = bin_powers(samples)
+    return 10 * math.log10(max(power[harmonic], 1e-30) / power[fundamental])
+
+
+def hold_h3(folder):
+    # third harmonic of each channel's hold node, sampled where its SAR reads
+    sample_rate, input_frequency, samples = read_record(folder)
+    holds = read_column(os.path.join(folder, "holds.txt"), len(samples))
+    return [channel_harmonic(sample_rate / 2, input_frequency, holds[channel::2], 3) for channel in (0, 1)]
+
+
 def run_folder(script):
     # the run's folder from the command line, else signoff's
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
@@ -120,6 +139,7 @@ def main():
     folder = run_folder("spectrum")
     try:
         result = figures(folder)
+        result["hold_h3_dbc"] = hold_h3(folder)
     except RecordError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
@@ -127,6 +147,8 @@ def main():
         print(f"{name} = {result[name]:.4f}")
     for value in result["sfdr_dbc"]:
         print(f"sfdr_dbc = {value:.4f}")
+    for value in result["hold_h3_dbc"]:
+        print(f"hold_h3_dbc = {value:.4f}")
     return 0
 
 

@@ -61,6 +61,7 @@ foreach low 0.2 0.7
   alter gnullp gain = $gmp
   alter itestp acmag = $gmp
   ac dec 50 1e4 1e10
+  * measure: begin
   let loopgain = -v(xfvf.xp)
   let loopdb = db(loopgain)
   let loopdeg = 180*cph(loopgain)/pi
@@ -70,6 +71,7 @@ foreach low 0.2 0.7
   let crossover_mhz = crossover_hz/1e6
   echo "phase_margin_deg = $&margin"
   echo "crossover_mhz = $&crossover_mhz"
+  * measure: end
   alter gnullp gain = 0
   alter itestp acmag = 0
 
@@ -78,6 +80,7 @@ foreach low 0.2 0.7
   alter gnulln gain = $gmn
   alter itestn acmag = $gmn
   ac dec 50 1e4 1e10
+  * measure: begin
   let loopgain = -v(xfvf.xn)
   let loopdb = db(loopgain)
   let loopdeg = 180*cph(loopgain)/pi
@@ -87,6 +90,7 @@ foreach low 0.2 0.7
   let crossover_mhz = crossover_hz/1e6
   echo "phase_margin_deg = $&margin"
   echo "crossover_mhz = $&crossover_mhz"
+  * measure: end
   alter gnulln gain = 0
   alter itestn acmag = 0
 end

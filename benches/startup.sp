@@ -3,7 +3,6 @@
 .include $ROOT/spice/bentis_channel.spice
 .include $ROOT/spice/bentis_core.spice
 .include $ROOT/spice/bentis_top.spice
-.include $ROOT/spice/bentis_wires.spice
 .include $ROOT/benches/sar_load.spice
 
 .include $ROOT/benches/drive_sequenced.spice

@@ -13,9 +13,8 @@ Bootstrapped switch
 The kit's p-well to deep n-well diode stopped ngspice
    Placing ``diode_pw2dn`` under the isolated switch stopped the transient with
    "timestep too small" at the first track edge. The diode is left out of the
-   block, and its junction is carried as an estimated 40 fF from the switch's
-   p-well to vdd in ``spice/bentis_wires.spice`` (10 fF for the turn-off guard's
-   well).
+   block. Neither the schematic nor the wire-load file carries an estimate
+   of its junction.
 
 The bootstrap capacitor drained into the falling gate
    The lift node was pulled back up only through a weak pfet, so the lift
@@ -489,6 +488,95 @@ Merged fingers shared one mismatch draw
    60 copies of a 2 um nfet merged four times, the threshold shift scattered
    by 4.9 mV with mult against 11.7 mV without it and 4.0 mV for one 8 um
    device of four fingers (a scratch deck, tt).
+
+Redrawn core and top level
+--------------------------
+
+Unless a note says otherwise, the figures below come from ``signoff sim`` of
+one testbench at one corner on the extracted top level of the working tree
+that became the commit with the redrawn core, or on its schematic where the
+note says so.
+
+A placed and routed core hid its asymmetry
+   The first drawn core came from a netlist reader, a row placer and a track
+   router inside the layout script. Its channels were mirror images, but the
+   phase generator stacked both retiming gates and drivers on one side of the
+   spine, so channel 0 tapped clk, trk and trkb about 18 um further down, and
+   wire made up three quarters of each track clock's load. The core is now
+   drawn as five hand-drawn cells (switch, hold array, buffer side, phase
+   generator with its retiming cell, bias) placed by coordinates in
+   ``layout/bentis_core.tcl`` and ``layout/bentis_top.tcl``, each quarter a
+   mirror image of the others. The core is 68,753 um2 (149,780 um2 before)
+   and the top level with the bias 98,592 um2. The systematic skew reads
+   0.009 ps at tt (``core_skew``), the aperture 162 ps at tt and 238 ps at
+   ss_cold (533.8 and 821.5 ps on the first drawn core, 406.9 ps at ss_cold
+   on the routed one), and the track bandwidth 1.224 GHz at ss_hot
+   (1.097 GHz before).
+
+The clock paths' resistance is equal by construction
+   Capacitance-only extraction cannot show a resistance difference of a few
+   ohms, which is worth about 0.2 ps. The resistances below are worked from
+   the rectangles in ``layout/bentis_core.tcl`` and
+   ``layout/bentis_clkgen.tcl`` with the sheet resistances of the kit's Magic
+   technology file (metal1 and metal2 0.125 ohm/sq, metal3 0.047 ohm/sq,
+   0.3 um wide lines, via2 3.41 ohm a cut). clk runs 141 um down the centre
+   column from the port to the phase generator (22.1 ohm, shared by both
+   channels), then 11.7 ohm from the spine to each retiming gate's input
+   along mirror-image branches. Each trk route from its driver's edge pin to
+   a switch is 27.8 um of 0.4 um metal2 (8.7 ohm), and each trkb route
+   1.8 um of metal2, two vias and 9.4 um of metal3 (8.6 ohm). The core script
+   paints every track-clock rectangle with its three mirror images in one
+   call, so the four routes of each net are the same geometry.
+
+The held bottom-plate reset needed a stronger reset
+   With the starter removed and the reset on a 4 um device, the top plate's
+   charge into the gate pulled the bottom plate to -211 mV at ff_cold on the
+   schematic, and the worst pair rose to 2.19 V. A 16 um reset driven by an
+   inverter on the guard's stack node (``keep``) holds the dip to about
+   66 mV, and the worst pair is 2.076 V on the schematic and 2.047 V
+   extracted at ff_cold, against 2.108 V for the switch before. The gate's
+   fall, and with it the sampling edge, is unchanged, and the track
+   bandwidth on the schematic at ss_hot moved from 1.3876 to 1.3888 GHz.
+   The remaining stress is the edge kicks at the fast corners (records in
+   ``doc/out_of_reach``).
+
+The extracted sampling path is still 40 % slower than the schematic
+   At ff_hot the time from clk falling to the switch gate falling through
+   1.2 V is 131 ps on the schematic and 166 ps extracted, every stage 30 to
+   50 % slower from its wiring. The whole-circuit aperture is 99.6 ps on the
+   schematic against 141.7 ps extracted at ff_hot (1.42 times), 115.8
+   against 162.0 ps at tt and 173.3 against 238.4 ps at ss_cold, against a
+   target of 1.3 times. The hold node's own third harmonic at ff_hot is
+   -75.9 dBc on the schematic and -70.5 dBc extracted (3 dB target), and the
+   per-channel SFDR 61.85 against 61.37 dBc (target 62 dBc, limit 56 dBc).
+   The schematic's own SFDR at ff_hot is below the target, so the buffer
+   sets it there. The three targets stand in ``signoff/pending``.
+
+The ringing row read the bias waking up
+   The buffer ringing testbench kicked the outputs while the bias was still
+   waking, and counted any rise as the kick, so it read 0 % by construction.
+   It now enables the bias from the operating point, kicks each output
+   through 1 kohm and a 6 um MIM capacitor after 100 ns, and subtracts the
+   same run unkicked. At tt the kicks read 4.35 to 4.40 mV and the drift
+   before them 0.08 to 0.68 % of the kick. Each output undershoots by about
+   a quarter of the kick and settles without a rebound above 0.2 % of the
+   kick, which reads 0 % against 8.8 %.
+
+The layout fault was a detour no designer would draw
+   The planted layout fault took trk1b 600 um out of its way, 6 to 11 times
+   the skew limit. It is now a 9 fF probe route left on channel 1's n-side
+   trkb, which gives 2.47 ps at ff_cold and 2.53 ps at ff_hot against
+   1.4 ps. A 5 fF capacitor on trk1b, added to a copy of the extracted netlist,
+   gave 1.36 ps at ff_hot and 3.21 ps at ss_cold, so the fast corners set
+   how small a slip the row can see.
+
+The model's planted fault needed a second retiming cell
+   The model's circuit fault gave channel 1's trkb driver a smaller size in
+   the schematic alone, which the old generated layout followed. The
+   retiming cell is now drawn once for both channels, so the fault draws a
+   second copy for channel 1 whose trkb pull-up has a 0.25 um gate, in the
+   schematic and the layout alike. It reads -46.7 dBc on ``image_model`` at
+   tt, with a skew of 32.5 ps.
 
 Clock generator
 ---------------

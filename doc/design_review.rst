@@ -97,8 +97,8 @@ First review
      - medium
      - Every budget measure is named by run and channel, and the session
        script fails on a missing or failed measure.
-     - ``tests/test_budget_bench.py``. The model's circuit fault is not built
-       yet.
+     - ``tests/test_budget_session.py``, and the model's circuit fault
+       ``trkb_driver_size``.
    * - R10
      - Whole-circuit transients and faults at every corner took up to 115
        minutes on 2 cores.
@@ -306,7 +306,7 @@ from a fresh clone. Its findings and what the design now carries:
        -109.8 dBc at ss_cold. The error budget's sign of the sampling
        instant was also corrected: a later sampling instant leads the
        signal, so it partly cancels the track-mode lag.
-     - ``tests/test_budget_bench.py``, ``tests/test_budget.py``; the
+     - ``tests/test_budget_session.py``, ``tests/test_budget.py``; the
        comparison runs are named in the design notes
    * - V4
      - The overstress figures came from a scratch script outside the
@@ -473,8 +473,9 @@ testbenches the aperture was 336 ps at ss_cold, the clock race at least
        edges would give about 5e-4 of gain mismatch (estimated).
      - medium
      - No change. The error budget measures each channel's gain on the
-       extracted core with its mismatch, and the mismatch SNR at ss_cold
-       read at least 58.4 dB in all 40 samples after this change.
+       extracted core with its mismatch, and the mismatch SNR rows read 40
+       of 40 samples at or above 50 dB at ss_cold and ss_hot in the whole
+       sign-off of commit d07a26c.
      - ``mismatch_snr``, ``offset_difference``
    * - C4
      - The mult treatment covers only the logic fingers. If the switch and
@@ -485,3 +486,218 @@ testbenches the aperture was 336 ps at ss_cold, the clock race at least
        with nf and its whole width, so their draw already has the whole
        area. Only narrower fingers are merged with m, and they carry mult.
      - ``tests/test_merge_fingers.py``
+
+Review of the drawn core, the model and the sequencer
+------------------------------------------------------
+
+The landed project was run again from a fresh clone and read as netlists,
+layout script, GDS and waveforms on the extracted core at tt, ss_cold, ff_cold
+and ff_hot. The figures in the fix column come from ``signoff sim`` of one
+testbench at one corner on the redrawn, extracted top level, unless the entry
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The layout script was a netlist-driven placer and router, and the
+       phase generator was not mirrored about the spine: channel 0 tapped
+       clk, trk and trkb about 18 um further down (about 2 ohm each), which
+       doubled the systematic skew once that resistance was counted.
+     - high
+     - The core is redrawn as short scripts of hand-drawn cells placed by
+       coordinates, one a block (``layout/bentis_*.tcl``). The retiming cell
+       is drawn once and placed mirrored about the spine, clk reaches both
+       retiming gates from one point on the spine, and each track clock
+       leaves its driver on the cell's centre line to both switches. Skew at
+       tt is 0.009 ps against 1.4 ps. The clock paths' resistances, worked
+       from the drawn geometry, are equal for both channels (design notes).
+     - ``core_skew`` at every corner, the layout fault
+       ``layout_trkb_stub``
+   * - W2
+     - Wire was three quarters of each track clock's load and doubled the
+       aperture delay at ff_hot (223 against 97 ps), costing the sampler
+       9 dB of H3 and leaving the SFDR 3 dB above its limit.
+     - high
+     - Each channel's drivers sit between its two switches, 4 um from them.
+       Extracted, trk carries 22.8 fF and trkb 19.6 fF of wiring for both
+       switches together. At ff_hot the aperture is 141.7 ps (99.6 ps on the
+       schematic), the hold node's own H3 -70.5 dBc (-75.9 dBc), the SFDR
+       61.37 dBc (61.85 dBc on the schematic). The targets of 1.3 times the
+       schematic's aperture, 3 dB of H3 and 62 dBc of SFDR are not met yet
+       and stand in ``signoff/pending``.
+     - ``aperture``, ``sfdr`` and the printed ``hold_h3`` at every corner
+   * - W3
+     - The ringing row read the bias's wake-up drift, its kick landed on
+       outputs drifting by up to 111 mV, and 0 % came out by construction.
+     - high
+     - The bench enables the bias from its operating point, kicks only
+       after 100 ns, subtracts an unkicked run of the same sample, and prints
+       each kick's size and the output's drift before it as rows. The
+       reading is the ratio of the rebound to the undershoot, the first two
+       extrema after the kick, which for the loop's complex pole pair is
+       exp(-pi zeta / sqrt(1 - zeta^2)) whatever the zero, 8.8 % at 60
+       degrees of phase margin in a two-pole loop. The drawn buffers show an
+       undershoot of about a quarter of the kick and no rebound above 0.2 %
+       of the kick, so the row reads 0 %.
+     - ``buffer_ringing``, ``ringing_kick``, ``ringing_drift``;
+       ``tests/test_ringing.py`` (responses of 8.0 and 9.6 %, a missing
+       kick, a drifting output, swapped records)
+   * - W4
+     - The overstress row compared each device with its corner's own
+       supply, so the harmless ss_cold case ranked worst, and the real
+       stress, 2.09 V from top plate to gate at each track start at ff, had
+       a plain fix in the switch's track-start order.
+     - high
+     - The bottom-plate reset is held until the gate has risen (an inverter
+       on the guard's stack node drives it) and the starter is gone, which
+       takes the top-plate stress to 1.998 V on the schematic at ff_cold. A
+       row against 1.98 V for every oxide and junction pair of the switch,
+       and a row bounding the drivers' kick past the rails, are added. The
+       first misses by 67 to 83 mV at the fast corners on the edge kicks
+       that remain, and is recorded as out of reach with three attempts. The
+       old row stays printed with its records.
+     - ``switch_stress`` (out of reach, three records), ``driver_kick``,
+       ``overstress``; ``tests/test_overstress_measure.py``
+   * - W5
+     - Several measurements had no known-answer test: the offset difference,
+       the measure blocks of the skew, stability, bandwidth, buffer_dc,
+       clkgen and overstress decks, the interleave power, and SINAD with the
+       image bin.
+     - medium
+     - Each has one now. The deck tests cut the bench's own measure lines
+       out of the deck at test time and run them in ngspice on synthetic
+       waveforms. The tests found three faults, which are mended: the old
+       overstress figure left out the new keep net, and the power and runt
+       measures printed a value from a run that ended inside their windows.
+     - ``tests/test_budget_offset.py``, ``test_skew_measure.py``,
+       ``test_stability_measure.py``, ``test_bandwidth_measure.py``,
+       ``test_buffer_dc_measure.py``, ``test_clkgen_measure.py``,
+       ``test_overstress_measure.py``, ``test_power_measure.py``,
+       ``test_sinad.py``
+   * - W6
+     - Records that did not match the files.
+     - medium
+     - Corrected: the out-of-reach records of attempts 3 and 5 say which
+       testbench and design they ran, the review table cites the existing
+       test file and the run behind its figure, the design notes no longer
+       place a junction in the wire-load file, and the pending reason of the
+       overstress row is rewritten from the redrawn top level's runs.
+     - reading
+   * - W7
+     - No guard ring round the switches' deep n-wells, flip-flops next to
+       one channel's switches, supplies at one end, clk and q under a metal4
+       bus, inp beside vcas for 394 um, and a layout fault 6 to 11 times the
+       limit.
+     - medium
+     - Each switch's deep n-well has its own vss guard ring, as has the
+       phase generator. The supplies enter at both sides in rings, the
+       ports sit on the block's edges (the hold nodes and track clocks are
+       probe ports labelled where they run), clk, rst_n and q run down the
+       centre column between vss shields and on through channel 1's half as
+       the same nets, and the bias lines only cross the input pair. The
+       layout fault is a 9 fF probe route left on one trkb, which moves the
+       skew to 2.5 ps at ff_hot and ff_cold.
+     - ``drc``, ``lvs``, ``core_skew`` and the layout fault
+   * - W8
+     - image_model held at tt alone, an environment switch dropped the
+       agreement figure during the sweep, and the results table named the
+       checked-out commit.
+     - low
+     - image_model holds at tt, ss_cold and ss_hot. The sweep is its own
+       bench, ``budget_sweep``, run only by ``make budget-sweep``. The
+       results table names the commit of the run it was written from.
+     - ``image_model``, ``model_agreement``
+   * - W9
+     - The noise estimate's scope was not stated.
+     - low
+     - The datasheet states it: the buffer's hold-mode noise integrated to
+       10 GHz, the track-mode term and the hold capacitors' kT/C, and not
+       the SAR's own kT/C.
+     - reading
+   * - W10
+     - ``make interleave`` failed on a fresh clone because it did not build
+       the layout and extraction that it simulates.
+     - medium
+     - Every target that simulates depends on the extracted netlists and the
+       sequencer's build, which depend on the layout scripts and schematics.
+     - ``tests/test_make.py``
+
+Review of the redrawn core's plan
+---------------------------------
+
+The plan for the redraw, the drawn top level, the held bottom-plate reset and
+the new stability and overstress rows was read before it was built by a
+reviewer who had no part in it and read only the specification and the
+changed plan. The reviewer simulated the switch change, the rows' readings and
+the stability bench on the schematic in a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the starter removed and a 4 um reset, the bottom plate dips to
+       -211 mV at ff_cold (-287 mV at ff_hot) while the top plate hands its
+       charge to the gate, so xpull's gate-source reaches 2.17 V, worse than
+       before the change.
+     - high
+     - The reset is 16 um and driven by an inverter on the stack node rather
+       than a NAND with trk, so it stays fully on until the gate has risen.
+       The dip is about 66 mV at ff_cold and the worst pair 2.076 V on the
+       schematic, 2.047 V extracted, against 2.108 V before.
+     - ``switch_stress`` and its first record
+   * - D2
+     - At ff, where vdd is 1.98 V, the 1.98 V row leaves nothing for any
+       kick, and the driver row allows kicks that fail the switch row.
+     - high
+     - Two attempts against the kicks (slower track-start edges, a
+       cancelling capacitor on the lift node) each took about 10 mV off. The
+       row stays, recorded as out of reach, and the driver row bounds the
+       kicks on their own.
+     - ``switch_stress`` records 2 and 3, ``driver_kick``
+   * - D3
+     - The pair list was not stated: the n-wells on the top plate reach
+       2.37 V against the substrate, and drain-source was left out.
+     - medium
+     - The bench lists every pair explicitly: gate to source, drain and
+       body, drain to source, source and drain to body, device by device.
+       The wells' own junctions to the substrate and the deep n-well are left
+       out, as they are rated far above the supply.
+     - ``switch_stress``, ``tests/test_overstress_measure.py``
+   * - D4
+     - An input step's overshoot read 10 to 12 % on loops with 74 to 80
+       degrees of phase margin, from the zero and the follower's
+       gate-source coupling, so an overshoot row would fail a stable loop.
+     - high
+     - The kick stays at the output, and the reading is the ratio of
+       successive extrema after the kick, which depends on the complex pole
+       pair alone. The loop probe of the schematic (``buffer_stability``)
+       stays beside it.
+     - ``buffer_ringing``, ``buffer_stability``
+   * - D5
+     - Capacitance-only extraction cannot see a skew from unequal clock
+       resistance of the size of the 0.2 ps target.
+     - medium
+     - The clock paths are mirror images, and their resistances are worked
+       from the drawn geometry in the design notes.
+     - design notes, ``core_skew``
+   * - D6
+     - clk, rst_n and q run down channel 0's centre column only, and inp and
+       inn cannot both cross the centre on y = 0.
+     - low
+     - The three lines carry on through channel 1's centre column as the
+       same nets. inp runs as a pair at y = +-1.6 um and inn as one line at
+       y = 0, both on metal4, so each is symmetric about the spine.
+     - ``core_skew``, ``offset_difference``

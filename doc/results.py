@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -15,13 +14,13 @@ RST_END = ".. results end"
 
 # where each bench's figures come from
 SOURCES = {
-    "interleave": "extracted core",
-    "bandwidth": "extracted core",
-    "clkgen": "extracted core",
-    "overstress": "extracted core",
-    "ringing": "extracted core",
-    "startup": "extracted core",
-    "budget": "model on the extracted core",
+    "interleave": "extracted top level",
+    "bandwidth": "extracted top level",
+    "clkgen": "extracted top level",
+    "overstress": "extracted top level",
+    "ringing": "extracted top level",
+    "startup": "extracted top level",
+    "budget": "model on the extracted top level",
     "buffer_dc": "schematic",
     "stability": "schematic",
     "noise": "schematic, estimate",
@@ -144,18 +143,24 @@ def main():
         print(f"results: {table_path}: {error}", file=sys.stderr)
         return 1
 
-    # name the run by the commit of its working copy
-    commit = subprocess.run(["git", "-C", run, "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "-C", run, "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    # name the run by the commit that make signoff recorded when it started the run
+    stamp = run.rstrip("/") + ".commit"
+    try:
+        commit = open(stamp).read().split()
+    except OSError as error:
+        print(f"results: {stamp}: {error.strerror}", file=sys.stderr)
+        return 1
+    if len(commit) != 1 or not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", commit[0]):
+        print(f"results: {stamp} does not hold a commit", file=sys.stderr)
+        return 1
+    name = commit[0].removesuffix("-dirty")
+    source = f"commit {name}" + (" with uncommitted changes" if commit[0].endswith("-dirty") else "")
     lead = (f"Every figure below comes from one `signoff run signoff/bentis.toml` of {source}. "
             "The Status column is the sign-off's verdict, and a row left empty was not measured. The From "
-            "column says what the figure was simulated on: the extracted core (with the bias on its "
-            "schematic), a block's schematic, the error budget's model fed from the extracted core, or "
-            "the sequencer's RTL and routed layout. The Margin column is the distance from the worst "
-            "figure to the nearest limit, in the row's unit, negative where it misses.")
+            "column says what the figure was simulated on: the extracted top level, a block's schematic, "
+            "the error budget's model fed from the extracted top level, or the sequencer's RTL and routed "
+            "layout. The Margin column is the distance from the worst figure to the nearest limit, in the "
+            "row's unit, negative where it misses.")
     # check both files before writing either, so that a failure leaves neither half done
     bodies = {readme: (BEGIN, END, f"{lead}\n\n{table}"),
               datasheet: (RST_BEGIN, RST_END, "\n" + lead.replace("`", "``") + "\n\n" + to_rst(table) + "\n")}

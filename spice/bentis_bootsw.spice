@@ -13,18 +13,18 @@ xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, keeps Vgs near
 
 * charge pump in hold
 xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ recharge within hold
-xreset bottom trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ fast bottom plate reset
+* The reset holds the bottom plate at vss until the gate has risen, so the top plate never rises
+* above vdd while the gate is still low.
+xreset bottom keep vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58 $ holds the bottom plate against the gate's charge
 
 * gate lift in track
 xlift gate lift top top sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ fast gate rise
 xfollow in gate bottom bottom sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bottom plate follows input
 xpull lift trk bottom bottom sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ overpowers xrelease, gate rises soon after bottom
-* Tie bottom to the input as soon as trk rises, so that it cannot dip below vss while the gate charges.
-xstart in trk bottom bottom sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ carries the gate charge at track start
 xrelease lift gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ weak, loses to xpull
 * Pull lift up as soon as track ends so that xlift stops draining the capacitor into the falling gate.
 * The n-well sits on vdd, not on top, because trk reaches vss while top is still at vin + vdd.
-* lift rises at most about 70 mV above vdd, so the drain junction stays off.
+* lift rises at most about 100 mV above vdd, so the drain junction stays off.
 xclear lift trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ beats the gate fall
 
 * gate turn-off
@@ -34,5 +34,11 @@ xguard gate vdd stack stack sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=
 xoff stack trkb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ fast gate fall
 * Cancel the charge that trkb couples into stack through xoff, which would pull the gate below vss.
 xcancel stack trk sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ larger pulls trk below vss at the gate fall
+
+* bottom plate release
+* stack follows the gate up to vdd less a threshold and never above the supply, so it
+* tells the reset that the gate has risen.
+xkn keep stack vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ logic size
+xkp keep stack vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ logic size
 
 .ends bentis_bootsw

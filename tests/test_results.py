@@ -72,6 +72,7 @@ def test_missing_markers_leave_both_files_alone(tmp_path, monkeypatch):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "table.md").write_text("| Row | Limit | Worst | Status |\n|---|---|---|---|\n")
+    (tmp_path / "run.commit").write_text("0123456789ab\n")
     readme = tmp_path / "README.md"
     readme.write_text(f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n")
     datasheet = tmp_path / "datasheet.rst"
@@ -81,3 +82,38 @@ def test_missing_markers_leave_both_files_alone(tmp_path, monkeypatch):
     assert results.main() == 1
     assert "old" in readme.read_text()
     assert datasheet.read_text() == "no markers here\n"
+
+
+def write_run(tmp_path, stamp):
+    # a run of one row, its commit stamp beside it, and both documents with markers
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    row = "Power from the supply, whole circuit running"
+    (run / "spec" / "table.md").write_text(f"| Row | Limit | Worst | Status |\n|---|---|---|---|\n| {row} | at most 9 | 7 | met |\n")
+    if stamp is not None:
+        (tmp_path / "run.commit").write_text(stamp)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n")
+    datasheet = tmp_path / "datasheet.rst"
+    datasheet.write_text(f"head\n{results.RST_BEGIN}\nold\n{results.RST_END}\ntail\n")
+    return [str(run), str(readme), str(datasheet)]
+
+
+@pytest.mark.parametrize("stamp, named", [("0123456789ab\n", "of commit 0123456789ab."),
+                                          ("0123456789ab-dirty\n", "of commit 0123456789ab with uncommitted changes.")])
+def test_table_names_the_commit_of_the_run(tmp_path, monkeypatch, stamp, named):
+    arguments = write_run(tmp_path, stamp)
+    monkeypatch.chdir(os.path.join(os.path.dirname(__file__), ".."))
+    monkeypatch.setattr(sys, "argv", ["results.py", *arguments])
+    assert results.main() == 0
+    text = open(arguments[1]).read()
+    assert named in text and "old" not in text
+
+
+@pytest.mark.parametrize("stamp", [None, "", "not a commit\n"])
+def test_run_without_a_commit_stamp_fails(tmp_path, monkeypatch, stamp):
+    arguments = write_run(tmp_path, stamp)
+    monkeypatch.chdir(os.path.join(os.path.dirname(__file__), ".."))
+    monkeypatch.setattr(sys, "argv", ["results.py", *arguments])
+    assert results.main() == 1
+    assert "old" in open(arguments[1]).read()

@@ -109,8 +109,52 @@ def test_incoherent_record_fails(tmp_path):
 
 def test_main_prints_figures(tmp_path, capsys):
     write(tmp_path, record(gains=(1.0, 1.002)))
+    write_holds(tmp_path, record(harmonic=(1e-3, 1e-3)))
     sys.argv = ["spectrum.py", str(tmp_path)]
     assert spectrum.main() == 0
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["sinad_db", "image_dbc", "aperture_ps", "sfdr_dbc", "sfdr_dbc"]
+    assert names == ["sinad_db", "image_dbc", "aperture_ps", "sfdr_dbc", "sfdr_dbc", "hold_h3_dbc", "hold_h3_dbc"]
+    assert float(lines[-1].split(" = ")[1]) == pytest.approx(-60, abs=0.01)
+
+
+def test_main_fails_without_the_hold_record(tmp_path):
+    write(tmp_path, record())
+    sys.argv = ["spectrum.py", str(tmp_path)]
+    assert spectrum.main() == 1
+
+
+def write_holds(folder, holds):
+    with open(os.path.join(folder, "holds.txt"), "w") as handle:
+        for value in holds:
+            handle.write(f" {value:.9e}  {value:.9e}\n")
+
+
+@pytest.mark.parametrize("levels", [(1e-3, 3e-4), (3e-4, 1e-3)])
+def test_hold_h3_of_each_channel(tmp_path, levels):
+    # a third harmonic of known size on each channel's hold node, none at the SAR
+    write(tmp_path, record())
+    write_holds(tmp_path, record(harmonic=levels))
+    result = spectrum.hold_h3(tmp_path)
+    assert result == pytest.approx([20 * math.log10(level) for level in levels], abs=0.01)
+
+
+def test_hold_h3_ignores_the_other_harmonics(tmp_path):
+    # a second harmonic and an offset leave the third's bin empty
+    write(tmp_path, record())
+    holds = record(offsets=(0.01, -0.01)) + 0.01 * np.sin(2 * 2 * math.pi * FREQUENCY * np.arange(LENGTH) / RATE)
+    write_holds(tmp_path, holds)
+    assert max(spectrum.hold_h3(tmp_path)) < -200
+
+
+def test_missing_hold_record_fails(tmp_path):
+    write(tmp_path, record())
+    with pytest.raises(spectrum.RecordError):
+        spectrum.hold_h3(tmp_path)
+
+
+def test_short_hold_record_fails(tmp_path):
+    write(tmp_path, record())
+    write_holds(tmp_path, record()[:-2])
+    with pytest.raises(spectrum.RecordError):
+        spectrum.hold_h3(tmp_path)

@@ -10,8 +10,10 @@ Change
 
 Run
    ``signoff sim`` of ``overstress`` on the schematic at the five corners,
-   with the committed testbench (every terminal pair of the four switches
-   and the track-clock drivers, p sides at 0.70 V, n sides at 0.20 V).
+   with a testbench that was not committed when this was run (every
+   terminal pair of the four switches and the track-clock drivers, p sides
+   at 0.70 V, n sides at 0.20 V). The testbench was first committed in
+   8accbeb, after this attempt.
 
 Figures (supply less the largest pair, mV)
    tt -158.8, ss_cold -84.7, ss_hot -157.9, ff_cold -146.3, ff_hot -200.2.

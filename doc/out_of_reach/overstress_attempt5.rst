@@ -4,7 +4,10 @@ Overstress, attempt 5: starter and lift pull-down sized to the gate charge
 Change
    As attempt 3, with the starter (xstart) 4 um and the lift pull-down
    (xpull) 6 um instead of 3 um, so that the gate rises soon after the
-   bottom plate. This is the design as built.
+   bottom plate. This switch was kept, and is the one that the whole
+   sign-off of commit d07a26c simulated. The switch has since changed: its
+   bottom-plate reset is held until the gate has risen, and the starter is
+   gone.
 
 Runs
    ``signoff sim`` of ``overstress`` on the schematic at the five corners,

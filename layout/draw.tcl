@@ -1,0 +1,90 @@
+# BENTIS layout primitives
+
+# round to the 5 nm grid
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+# paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# single-cut vias, landing pads included
+proc via1 {x y} {
+    square m1 $x $y 0.38
+    square via1 $x $y 0.26
+    square m2 $x $y 0.38
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.4
+    square via2 $x $y 0.28
+    square m3 $x $y 0.4
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.44
+    square via3 $x $y 0.32
+    square m4 $x $y 0.44
+}
+
+proc via4 {x y} {
+    square m4 $x $y 1.6
+    square via4 $x $y 1.18
+    square m5 $x $y 1.6
+}
+
+# stack of single vias from metal1 up to metal N
+proc stack {x y top} {
+    for {set level 1} {$level < $top} {incr level} {
+        via$level $x $y
+    }
+}
+
+# label a port on a rectangle of its own
+proc pin {layer net x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $net FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+# generate a kit device and return its cell name
+# Magic names a generated cell by a short hash of its parameters and draws into a cell
+# of that name even if it holds other sizes, so an extra key is added until the name
+# is new or holds the same parameters.
+proc device {model params} {
+    set params [dict merge [sky130::${model}_defaults] $params]
+    set salt 0
+    while {1} {
+        set checked [sky130::${model}_check $params]
+        set cell ${model}_[magic::get_gencell_hash $checked]
+        if {[cellname list exists $cell] in {0 {}} || [cellname list property $cell parameters] eq $checked} {
+            break
+        }
+        dict set params salt [incr salt]
+    }
+    box 0 0 0 0
+    magic::gencell sky130::$model scratch {*}$params
+    set made [instance list celldef scratch]
+    select cell scratch
+    delete
+    if {$made ne $cell} {
+        error "$model came out as $made, not $cell"
+    }
+    return $cell
+}
+
+# place a cell with its origin at x y, in one of Magic's orientations (0 90 180 270 h v ...)
+proc put {cell name x y {orient 0}} {
+    box 0 0 0 0
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}

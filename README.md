@@ -63,23 +63,34 @@ Every figure below comes from one `signoff run signoff/bentis.toml` of commit d0
 | Error budget's image spur with nominal devices, the model's own figure | at most -60 | -103 | 43 | dBc | tt | -103 | -103 | met on the schematic | model on the extracted core |
 <!-- results end -->
 
-The core (phase generator, both channels' switches, hold capacitors and
-buffers) is drawn, and every whole-circuit testbench simulates its extracted
-netlist with the bias block on its schematic, which is why signoff labels
-those rows as schematic; the From column says what each figure was simulated
-on. The buffer's own testbenches (`buffer_dc`, `stability`, `noise`) run on
-its schematic, and `buffer_ringing` shows the drawn buffer's stability on the
-extracted core. The drawn core is about 150,000 um2
-(`bentis_core.area_um2`), and its own configuration,
-`signoff/bentis_core.toml`, checks DRC, LVS and the systematic skew between
-the channels.
+The whole IP is drawn by hand in Magic: five cells (the bootstrapped switch,
+the hold-capacitor array, one buffer side, the phase generator with its
+retiming cell, and the bias) placed by coordinates and wired by written-out
+routes into the core and the top level. Every whole-circuit testbench
+simulates the extracted top level, and the From column says what each figure
+was simulated on. The buffer's own testbenches (`buffer_dc`, `stability`,
+`noise`) run on its schematic, and `buffer_ringing` shows the drawn buffer's
+stability on the extracted top level. The core is 68,753 um2
+(`bentis_core.area_um2`) and the top level 98,592 um2 (`bentis_top.area_um2`).
+Each has its own configuration, which checks DRC and LVS: the core's holds
+the systematic skew between the channels, and the top level's the bias's
+replica against every buffer's folding node across the drawn bias lines.
 
-![Core layout](doc/layout.png)
+![Top level layout](doc/layout.png)
 
-Rows that are not met yet, and the parts that are not finished, stand in
-`signoff/pending` with their reasons, which every signoff run prints: the
-overstress row, with seven recorded attempts in the design notes. The
-datasheet lists the same.
+The core has two mirror axes. The clock spine runs across the middle with
+channel 0 above it and channel 1 below, and in each channel the p side lies
+left of the centre column and the n side right of it. The retiming cell is
+drawn once and placed mirrored about the spine, and its drivers sit between
+the channel's two switches. The hold arrays (four 11 um MIM units a side,
+ringed by twelve dummy units) sit above the switches and the buffers at the
+outer edges. clk, rst_n and q enter at the top edge down the centre column
+between vss shields, inp and inn enter at the left and right edges along the
+spine, and the bias lines enter at the left edge, where the bias block sits.
+
+Rows that are not met yet, and the targets and parts that are not finished,
+stand in `signoff/pending` with their reasons, which every signoff run prints.
+The datasheet lists the same.
 
 ## Use
 
@@ -104,9 +115,11 @@ make check
 
 `make bench BENCH=clkgen CORNER=ss_cold` runs any one testbench at one corner,
 and `make results` writes the table above from the last `signoff run`.
-`make layout` draws the core with Magic from `layout/bentis_core.tcl`, and
-`make extract` extracts it and merges its equal parallel fingers into single
-devices, which the testbenches then simulate. `make budget-sweep` records the
+`make layout` draws every cell, the core and the top level with Magic from
+`layout/`, one script a cell, and `make extract` extracts the core and the top
+level and merges their equal parallel fingers into single devices, which the
+testbenches then simulate. Every target that runs a testbench builds what it
+simulates first. `make budget-sweep` records the
 error budget's predicted image of every tt sample in
 `model/budget_sweep.csv`, which the budget bench's agreement figure compares
 against, and must be run again whenever the circuit changes. `make layout-png` redraws the
@@ -118,21 +131,21 @@ picture above.
 
 | Block | File | Ports |
 |---|---|---|
-| Clock generator | `spice/bentis_clkgen.spice` | vdd vss clk rst_n trk0 trk0b trk1 trk1b q |
-| Bootstrapped switch | `spice/bentis_bootsw.spice` | vdd vss in inx out trk trkb |
-| Folded FVF buffer | `spice/bentis_fvf.spice` | vdd vss inp inn outp outn vbn vbp vcas |
-| Bias | `spice/bentis_bias.spice` | vdd vss en ibias vbn vbp vcas |
+| Clock generator | `spice/bentis_clkgen.spice`, drawn by `layout/bentis_clkgen.tcl` | vdd vss clk rst_n trk0 trk0b trk1 trk1b q |
+| Bootstrapped switch | `spice/bentis_bootsw.spice`, drawn by `layout/bentis_bootsw.tcl` | vdd vss in inx out trk trkb |
+| Hold array, one side | in `spice/bentis_channel.spice`, drawn by `layout/bentis_hold.tcl` | hold vss |
+| Folded FVF buffer | `spice/bentis_fvf.spice`, drawn by `layout/bentis_fvf.tcl` | vdd vss inp inn outp outn vbn vbp vcas |
+| Bias | `spice/bentis_bias.spice`, drawn by `layout/bentis_bias.tcl` | vdd vss en ibias vbn vbp vcas |
 | Channel | `spice/bentis_channel.spice` | vdd vss inp inn outp outn holdp holdn trk trkb vbn vbp vcas |
 | Core | `spice/bentis_core.spice`, drawn by `layout/bentis_core.tcl` | vdd vss clk rst_n inp inn out0p out0n out1p out1n vbn vbp vcas q hold0p hold0n hold1p hold1n trk0 trk0b trk1 trk1b |
-| Top level | `spice/bentis_top.spice` | vdd vss clk en rst_n ibias inp inn out0p out0n out1p out1n q |
+| Top level | `spice/bentis_top.spice`, drawn by `layout/bentis_top.tcl` | vdd vss clk en rst_n ibias inp inn out0p out0n out1p out1n q |
 | Sequencer | `rtl/bentis_seq.sv` | clk rst_n_async en q, to rst_n bias_en tag conv0 conv1 acquire0 acquire1 residue0 residue1 |
 
-The hold nodes and track clocks are ports of the core, so that LVS checks them
-and the testbenches probe the same names on the schematic and the extracted
-netlist. Testbenches that probe nets inside the core (`clkgen`, `overstress`)
-place the core and the bias directly. The others name the top-level instance
-`xtop`, and `spice/bentis_wires.spice` adds the estimated wire loads of the
-bias lines between the bias and the core.
+The hold nodes and track clocks are ports of the core, so that LVS checks
+them. They are probe ports, labelled where they run inside the core, and
+carry no route to its edge. Every whole-circuit testbench names the top-level
+instance `xtop` and probes inner nets by their schematic names, which signoff
+maps onto the extracted netlist.
 
 ## Timing
 
@@ -140,9 +153,10 @@ Both retiming gates take clk from the port, so the sampling path is three
 gates long (the retiming NAND and two inverters to trkb). The clock buffer and
 its two delaying inverters clock only the flip-flops. The divider toggles on
 the falling edge of that delayed clock, so the select lines change only after
-the clock has fallen at both retiming gates. The clk port carries about 0.13 pF (both
-retiming gates, the clock buffer's input and the spine's clk line, from the
-extracted core), and the sampling edge has the slope of the incoming clock.
+the clock has fallen at both retiming gates. The clk net carries 70 fF of wiring in
+the extracted core (the centre column through both channels' halves and the
+phase generator's lines) besides both retiming gates and the clock buffer's
+input, and the sampling edge has the slope of the incoming clock.
 The testbenches drive clk through 50 ohm with 50 ps edges; a slower edge adds
 to the aperture delay. Channel k
 tracks during the high half of every other clock period and samples on the
