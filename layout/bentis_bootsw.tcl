@@ -11,7 +11,7 @@ set height 45.0
 
 # paint a tap ring on the centre line x1 y1 x2 y2, p for substrate taps, n for well taps
 # The tap contacts stop short of the corners, where a narrow ring cannot enclose them.
-proc tapring {kind x1 y1 x2 y2 {tap 0.5}} {
+proc welltap {kind x1 y1 x2 y2 {tap 0.5}} {
     foreach {layer size gap} [list ${kind}subdiff $tap 0 locali 0.33 0 m1 0.33 0 ${kind}subdiffcont 0.17 0.35 mcon 0.17 0] {
         set h [expr {$size / 2.0}]
         set e [expr {$h - $gap}]
@@ -57,12 +57,6 @@ proc strip {cx nf k} {
         return [expr {$cx + ($k - 0.5) * 0.44}]
     }
     return [expr {$cx + ($k - $nf / 2.0) * 0.48}]
-}
-
-# name a net at a point on one layer
-proc netlabel {net layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $net FreeSans 0.2 0 0 0 c $layer
 }
 
 # Dummy, follow and pull have no rings of their own. The dummy sits between the cell ring
@@ -126,8 +120,8 @@ polybar 24.0 10.0 8 2
 puts "bentis_bootsw: drawing wells and rings"
 
 # cell ring and the guard ring of the deep n-well, which shares the cell ring's top side
-tapring p 0.5 0.5 [expr {$width - 0.5}] [expr {$height - 0.5}]
-tapring p 4.64 32.5 21.25 [expr {$height - 0.5}] 0.33
+welltap p 0.5 0.5 [expr {$width - 0.5}] [expr {$height - 0.5}]
+welltap p 4.64 32.5 21.25 [expr {$height - 0.5}] 0.33
 
 # deep n-well with its ring on vdd, split by an n-well bar into the wells of bottom and stack
 rect dnwell 5.4 33.3 20.45 43.7
@@ -138,7 +132,7 @@ rect nwell 19.35 32.9 20.85 44.1
 rect nwell 14.45 32.9 16.65 44.1
 rect pwell 6.5 34.4 14.45 42.6
 rect pwell 16.65 34.4 19.35 42.6
-tapring n 5.75 33.65 20.1 43.35
+welltap n 5.75 33.65 20.1 43.35
 
 # well of top
 rect nwell 7.5 21.5 14.3 28.75

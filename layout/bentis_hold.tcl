@@ -12,17 +12,6 @@ set width [expr {2 * $left + 3 * $pitch + $unit}]
 set height [expr {2 * $bottom + 3 * $pitch + $unit}]
 set xc [expr {$width / 2.0}]
 
-# paint a tap ring of vss on the centre line x1 y1 x2 y2
-proc tapring {x1 y1 x2 y2} {
-    foreach {layer size} {psubdiff 0.5 locali 0.33 m1 0.33 psubdiffcont 0.17 mcon 0.17} {
-        set h [expr {$size / 2.0}]
-        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
-        rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
-        rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-    }
-}
-
 # centre of column c and row r
 proc cx {c} {
     return [expr {$::left + $::unit / 2.0 + $c * $::pitch}]

@@ -88,3 +88,44 @@ proc put {cell name x y {orient 0}} {
     identify $name
     select clear
 }
+
+# paint a tap ring of vss on the centre line x1 y1 x2 y2
+proc tapring {x1 y1 x2 y2} {
+    foreach {layer size} {psubdiff 0.5 locali 0.33 m1 0.33 psubdiffcont 0.17 mcon 0.17} {
+        set h [expr {$size / 2.0}]
+        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
+        rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
+        rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    }
+}
+
+# drop a via1 on every other finger strip at height y, parity 0 for the outer strips
+proc strips {cx nf l y parity} {
+    set pitch [expr {$l + 0.29}]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        via1 [expr {$cx + ($k - $nf / 2.0) * $pitch}] $y
+    }
+}
+
+# run an m2 bar from the first to the last strip of one parity
+proc strapbar {cx nf l y parity {left 0} {right 0}} {
+    set pitch [expr {$l + 0.29}]
+    set last [expr {$nf - ($nf - $parity) % 2}]
+    set x1 [expr {min($cx + ($parity - $nf / 2.0) * $pitch - 0.19, $cx + $left)}]
+    set x2 [expr {max($cx + ($last - $nf / 2.0) * $pitch + 0.19, $cx + $right)}]
+    rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    strips $cx $nf $l $y $parity
+}
+
+# join the gate pads of a row at height y with a metal1 bar
+proc gatebar {cx nf l y} {
+    set half [expr {$nf * ($l + 0.29) / 2.0 - 0.145}]
+    rect m1 [expr {$cx - $half}] [expr {$y - 0.115}] [expr {$cx + $half}] [expr {$y + 0.115}]
+}
+
+# name a net at a point on one layer
+proc netlabel {net layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net FreeSans 0.2 0 0 0 c $layer
+}
