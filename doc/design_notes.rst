@@ -552,6 +552,20 @@ The extracted sampling path is still 40 % slower than the schematic
    The schematic's own SFDR at ff_hot is below the target, so the buffer
    sets it there. The three targets stand in ``signoff/pending``.
 
+   A second attempt, made in a scratch copy of the project and not kept,
+   drew the retiming cell's devices as two fingers each and made them wider
+   (NAND pfets 11 um, trk driver 12/18 um, trkm driver 9/9 um, trkb driver
+   9/24 um), which cut each device's gate resistance about threefold. It
+   passed DRC and LVS, but the wiring inside the larger devices grew with
+   them (trkn 18.5 to 30.1 fF, trkm 9.8 to 16.9 fF, trkb 19.6 to 24.7 fF),
+   so the extracted aperture at ff_hot fell only from 141.7 to 137.2 ps
+   while the schematic's fell from 99.6 to 91.5 ps: 1.50 times, and 1.47 at
+   ss_cold. The hold node's H3 and the SFDR did not move (-70.4 dBc,
+   61.35 dBc), and the drivers' kick past the rails rose from 62.5 to
+   72.8 mV at ff_cold. Driver sizing speeds the schematic at least as much
+   as the drawn circuit, so the ratio needs less capacitance on trkn, trkm
+   and trkb themselves, which the single-finger cell already keeps small.
+
 The ringing row read the bias waking up
    The buffer ringing testbench kicked the outputs while the bias was still
    waking, and counted any rise as the kick, so it read 0 % by construction.
