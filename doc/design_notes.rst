@@ -508,7 +508,8 @@ A placed and routed core hid its asymmetry
    ``layout/bentis_core.tcl`` and ``layout/bentis_top.tcl``, each quarter a
    mirror image of the others. The core is 68,753 um2 (149,780 um2 before)
    and the top level with the bias 98,592 um2. The systematic skew reads
-   0.009 ps at tt (``core_skew``), the aperture 162 ps at tt and 238 ps at
+   0.009 ps at tt (``core_skew``, and -0.10 to +0.04 ps over the corners in
+   the CI run of commit 9aacb20), the aperture 162 ps at tt and 238 ps at
    ss_cold (533.8 and 821.5 ps on the first drawn core, 406.9 ps at ss_cold
    on the routed one), and the track bandwidth 1.224 GHz at ss_hot
    (1.097 GHz before).
@@ -565,6 +566,24 @@ The extracted sampling path is still 40 % slower than the schematic
    72.8 mV at ff_cold. Driver sizing speeds the schematic at least as much
    as the drawn circuit, so the ratio needs less capacitance on trkn, trkm
    and trkb themselves, which the single-finger cell already keeps small.
+
+   To find where the gap comes from, the extracted top level was simulated
+   at ff_hot with one group of wiring capacitors taken out of a copy of its
+   netlist at a time. Without the 129 fF on the track clocks and the
+   drivers' inner nets the aperture read 115.7 ps (1.16 times the
+   schematic's), without the 459 fF on the switches' inner nets 138.7 ps,
+   and without the 555 fF on the hold nodes 149.7 ps. The hold node's H3
+   read -70.5, -70.6 and -69.7 dBc, so none of those wiring groups makes the
+   5.4 dB gap, which the remaining differences between the two netlists
+   must carry, such as the drawn diffusion of the switch's channel ends,
+   whose inner strips the layout gives the hold node where the schematic
+   gives it the outer ones.
+
+   A third attempt, in a scratch copy and not kept, swapped the switch's
+   strips so that the hold node takes the four outer and even strips, as
+   the schematic's junction areas give it. It passed DRC and LVS and read
+   -70.5 dBc of hold-node H3, 141.7 ps of aperture and 61.35 dBc of SFDR at
+   ff_hot, the same as before.
 
 The ringing row read the bias waking up
    The buffer ringing testbench kicked the outputs while the bias was still
@@ -713,3 +732,9 @@ The whole signoff took more CPU time than allowed
    the aperture was 0.82 ns: against a reltol 1e-5 run the ss_cold delays
    read 1.6 ps early. With the aperture now 0.38 ns the instant falls inside
    them.
+
+   The CI run of commit 9aacb20, on a fresh clone with the redrawn and
+   extracted top level, took 87 CPU-minutes and 1045 s wall on 8 cores
+   (``signoff/bentis.toml`` 80.7, ``signoff/bentis_core.toml`` 4.3,
+   ``signoff/bentis_top.toml`` 1.1). Its budget sessions took about 16 s
+   each on a loaded machine, against 29 to 37 s on the old extracted core.

@@ -515,8 +515,9 @@ names another run.
        coordinates, one a block (``layout/bentis_*.tcl``). The retiming cell
        is drawn once and placed mirrored about the spine, clk reaches both
        retiming gates from one point on the spine, and each track clock
-       leaves its driver on the cell's centre line to both switches. Skew at
-       tt is 0.009 ps against 1.4 ps. The clock paths' resistances, worked
+       leaves its driver on the cell's centre line to both switches. The skew
+       reads -0.10 to +0.04 ps over the corners against 1.4 ps, in the CI run
+       of commit 9aacb20. The clock paths' resistances, worked
        from the drawn geometry, are equal for both channels (design notes).
      - ``core_skew`` at every corner, the layout fault
        ``layout_trkb_stub``
