@@ -579,11 +579,19 @@ The extracted sampling path is still 40 % slower than the schematic
    whose inner strips the layout gives the hold node where the schematic
    gives it the outer ones.
 
-   A third attempt, in a scratch copy and not kept, swapped the switch's
-   strips so that the hold node takes the four outer and even strips, as
-   the schematic's junction areas give it. It passed DRC and LVS and read
-   -70.5 dBc of hold-node H3, 141.7 ps of aperture and 61.35 dBc of SFDR at
-   ff_hot, the same as before.
+   A third attempt at the aperture, in a scratch copy and not kept, took
+   the trk routes from the drivers to the switches onto metal3 and ran the
+   trkb routes on metal2 alone, without vias. trk fell from 22.75 to
+   22.58 fF and trkb from 19.59 to 19.31 fF a channel, and the aperture at
+   ff_hot from 141.7 to 141.5 ps: the routes between the cells carry only a
+   few per cent of the track clocks' wiring, and the rest lies inside the
+   retiming cell and the switches.
+
+   A third attempt at the hold node's H3, in a scratch copy and not kept,
+   swapped the switch's strips so that the hold node takes the four outer
+   and even strips, as the schematic's junction areas give it. It passed DRC
+   and LVS and read -70.5 dBc of hold-node H3, 141.7 ps of aperture and
+   61.35 dBc of SFDR at ff_hot, the same as before.
 
 The ringing row read the bias waking up
    The buffer ringing testbench kicked the outputs while the bias was still
