@@ -581,7 +581,9 @@ names another run.
        ``test_stability_measure.py``, ``test_bandwidth_measure.py``,
        ``test_buffer_dc_measure.py``, ``test_clkgen_measure.py``,
        ``test_overstress_measure.py``, ``test_power_measure.py``,
-       ``test_sinad.py``
+       ``test_sinad.py``; the new figures have theirs too
+       (``test_bias_lines_measure.py``, ``test_interleave_record.py``,
+       ``test_spectrum.py`` for the hold node's H3, ``test_ringing.py``)
    * - W6
      - Records that did not match the files.
      - medium
@@ -628,7 +630,8 @@ names another run.
      - medium
      - Every target that simulates depends on the extracted netlists and the
        sequencer's build, which depend on the layout scripts and schematics.
-     - ``tests/test_make.py``
+     - ``tests/test_make.py``, and ``make interleave`` on a fresh clone of
+       commit 61cb5b3, which drew, extracted and simulated in 5 min 36 s
 
 Review of the redrawn core's plan
 ---------------------------------
