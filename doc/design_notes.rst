@@ -746,3 +746,7 @@ The whole signoff took more CPU time than allowed
    (``signoff/bentis.toml`` 80.7, ``signoff/bentis_core.toml`` 4.3,
    ``signoff/bentis_top.toml`` 1.1). Its budget sessions took about 16 s
    each on a loaded machine, against 29 to 37 s on the old extracted core.
+   The CI run of commit 40a2320, which simulates the same circuits, took
+   105 CPU-minutes and 1108 s wall (``signoff/bentis.toml`` 97.1,
+   ``signoff/bentis_core.toml`` 5.2, ``signoff/bentis_top.toml`` 1.4), with
+   the same figures.
