@@ -45,7 +45,7 @@ echo "race_ps = $&race_ps"
 meas tran runt_reset0 max v(xtop.trk0) from=1n to=34.5n
 meas tran runt_reset1 max v(xtop.trk1) from=1n to=44.5n
 * The hold windows open once each channel's own sampling edge has passed 10 %
-* of the supply, because the drawn spine delays that edge by up to 0.9 ns.
+* of the supply, because the drawn clock path delays that edge.
 let tenth = v(vdd)[0]/10
 meas tran done0 when v(xtop.trk0)=$&tenth fall=1 from=36n
 meas tran done1 when v(xtop.trk1)=$&tenth fall=1 from=46n

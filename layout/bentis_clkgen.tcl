@@ -85,6 +85,20 @@ proc rail {net x1 x2 y} {
     rect m1 [expr {$x1 - ($net eq "vss" ? 0 : 0.5)}] [expr {$y - 0.24}] [expr {$x2 + ($net eq "vss" ? 0 : 0.5)}] [expr {$y + 0.24}]
 }
 
+# join a driver's two gate pads by a metal1 bar on each side, with a via1 at height via
+# The pfet's pad is at height yp and the nfet's at yn, each strip centred on the cell.
+proc gatebars {offset wp yp wn yn via} {
+    set c $::centre
+    foreach side {-1 1} {
+        set x [expr {$c + $side * $offset}]
+        set end [expr {$side < 0 ? "left" : "right"}]
+        rect m1 [expr {$x - 0.115}] [expr {min($yp, $yn) - 0.19}] [expr {$x + 0.115}] [expr {max($yp, $yn) + 0.19}]
+        rect m1 [padx $::pfet $c $wp $end] [expr {$yp - 0.19}] $x [expr {$yp + 0.19}]
+        rect m1 [padx $::nfet $c $wn $end] [expr {$yn - 0.19}] $x [expr {$yn + 0.19}]
+        via1 $x $via
+    }
+}
+
 # draw the retiming cell
 proc retime {} {
     set c $::centre
@@ -180,25 +194,16 @@ proc retime {} {
     # wire the trk driver gates
     # The gate bars sit a micron from the trk line and stop at the trkn columns, to keep the
     # driver's input off its output.
+    gatebars 6.75 12 5.4 8 6.8 6.8
     foreach side {-1 1} {
         set x [expr {$c + $side * 6.75}]
-        rect m1 [expr {$x - 0.115}] 5.21 [expr {$x + 0.115}] 6.99
-        rect m1 [padx $pfet $c 12 [expr {$side < 0 ? "left" : "right"}]] 5.21 $x 5.59
-        rect m1 [padx $nfet $c 8 [expr {$side < 0 ? "left" : "right"}]] 6.61 $x 6.99
-        via1 $x 6.8
         rect m2 [expr {$x - 0.2}] 6.6 [expr {$x + 0.2}] 7.5
     }
     rect m2 [expr {$c - 6.95}] 7.1 [expr {$c - 2.4}] 7.5
     rect m2 [expr {$c + 3.1}] 7.1 [expr {$c + 6.95}] 7.5
 
     # wire the trkm driver gates
-    foreach side {-1 1} {
-        set x [expr {$c + $side * 3.75}]
-        rect m1 [expr {$x - 0.115}] 8.61 [expr {$x + 0.115}] 10.39
-        rect m1 [padx $nfet $c 6 [expr {$side < 0 ? "left" : "right"}]] 8.61 $x 8.99
-        rect m1 [padx $pfet $c 6 [expr {$side < 0 ? "left" : "right"}]] 10.01 $x 10.39
-        via1 $x 8.8
-    }
+    gatebars 3.75 6 10.2 6 8.8 8.8
     rect m2 [expr {$c - 3.75}] 8.6 [expr {$c + 3.75}] 9.0
 
     # wire the trkb driver gates
@@ -210,13 +215,7 @@ proc retime {} {
         rect m3 [expr {$x - 0.15}] 9.6 [expr {$x + 0.15}] 13.6
         via2 $x 13.6
     }
-    foreach side {-1 1} {
-        set x [expr {$c + $side * 9.75}]
-        rect m1 [expr {$x - 0.115}] 12.01 [expr {$x + 0.115}] 13.79
-        rect m1 [padx $pfet $c 18 [expr {$side < 0 ? "left" : "right"}]] 12.01 $x 12.39
-        rect m1 [padx $nfet $c 6 [expr {$side < 0 ? "left" : "right"}]] 13.41 $x 13.79
-        via1 $x 13.6
-    }
+    gatebars 9.75 18 12.2 6 13.6 13.6
     rect m2 [expr {$c - 9.75}] 13.4 [expr {$c - 2.4}] 13.8
     rect m2 [expr {$c + 3.1}] 13.4 [expr {$c + 9.75}] 13.8
 
