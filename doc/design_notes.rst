@@ -749,4 +749,5 @@ The whole signoff took more CPU time than allowed
    The CI run of commit 40a2320, which simulates the same circuits, took
    105 CPU-minutes and 1108 s wall (``signoff/bentis.toml`` 97.1,
    ``signoff/bentis_core.toml`` 5.2, ``signoff/bentis_top.toml`` 1.4), with
-   the same figures.
+   the same figures, and that of commit b798b59 109 CPU-minutes and 1136 s
+   wall, again with the same figures.
