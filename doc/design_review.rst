@@ -705,3 +705,22 @@ the stability bench on the schematic in a copy of the project.
        same nets. inp runs as a pair at y = +-1.6 um and inn as one line at
        y = 0, both on metal4, so each is symmetric about the spine.
      - ``core_skew``, ``offset_difference``
+
+Review of the SAR interface
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A plain 1.8 V transmission gate onto 1 pF, charged from 0.70 V, stops
+       well short of 1.00 V at ss, 1.62 V, -40 C.
+     - medium
+     - Datasheet and Sequencer guide require a boosted SAR switch.
+     - documents only

@@ -38,10 +38,11 @@ The core samples channel k on a falling edge, S below. `q` is read on the rising
 
 No switch phase can glitch. `acquire<k>` has no gate after its flip-flop, and the set and end flip-flops of `residue<k>` change on edges 5 ns apart, so its AND gate sees one input move at a time. `acquire<k>` opens at S + 10 and `residue<k>` starts at S + 15. Channel k samples again at S + 20, so `residue<k>` ends on the same falling edge where the next `acquire<k>` starts. The two are never high together in the RTL, but in gates `residue<k>` falls one gate delay after `acquire<k>` rises. A conversion is not started (`conv<k>` stays low) for a sample whose SAR acquisition ends while `rst_n` is low.
 
-`acquire<k>` rises on the sampling edge itself, so the buffer has about 9.3 ns between the SAR switch closing and opening to recover from the SAR's residue. The track-and-hold still tracks for up to about 0.41 ns after S (ss_cold), so the SAR must not connect its capacitor at once. The SAR's own switch driver, outside this IP, must meet two requirements:
+`acquire<k>` rises on the sampling edge itself, so the buffer has about 9.3 ns between the SAR switch closing and opening to recover from the SAR's residue. The track-and-hold still tracks for up to about 0.41 ns after S (ss_cold), so the SAR must not connect its capacitor at once. The SAR's own switch driver, outside this IP, must meet three requirements:
 
 - It closes the sampling switch no sooner than 1 ns after `acquire<k>` rises.
 - It opens the residue switch before it closes the sampling switch, because `residue<k>` falls on the edge where `acquire<k>` rises.
+- It drives the sampling switch above the supply (bootstrapped, or a thick-oxide switch at 3.3 V), so that the switch conducts over the whole output swing, about 0.7 to 1.2 V, at 1.62 V.
 
 The whole-circuit testbenches model that driver with a turn-on delay of 0.973 ns and a turn-off delay of 0.273 ns and 50 ps edges, so the sampling switch's gate starts to rise 0.975 ns after S, is at mid-swing 1 ns after S, and starts to fall 10.275 ns after S.
 
