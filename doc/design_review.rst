@@ -719,8 +719,8 @@ Review of the SAR interface
      - Fix
      - Covered by
    * - E1
-     - A plain 1.8 V transmission gate onto 1 pF, charged from 0.70 V, stops
-       well short of 1.00 V at ss, 1.62 V, -40 C.
+     - A plain 1.8 V transmission gate onto 1 pF stops short of 1.00 V from
+       0.70 V at ss, 1.62 V, -40 C.
      - medium
-     - Datasheet and Sequencer guide require a boosted SAR switch.
-     - documents only
+     - Datasheet and Sequencer guide require a boosted switch.
+     - ``sar_load`` of every whole-circuit bench; plain gate unsimulated

@@ -42,7 +42,7 @@ No switch phase can glitch. `acquire<k>` has no gate after its flip-flop, and th
 
 - It closes the sampling switch no sooner than 1 ns after `acquire<k>` rises.
 - It opens the residue switch before it closes the sampling switch, because `residue<k>` falls on the edge where `acquire<k>` rises.
-- It drives the sampling switch above the supply (bootstrapped, or a thick-oxide switch at 3.3 V), so that the switch conducts over the whole output swing, about 0.7 to 1.2 V, at 1.62 V.
+- It drives the sampling switch above the supply (bootstrapped, or a thick-oxide switch at 3.3 V), so that the switch conducts over the whole output swing at 1.62 V (see the datasheet, Operation).
 
 The whole-circuit testbenches model that driver with a turn-on delay of 0.973 ns and a turn-off delay of 0.273 ns and 50 ps edges, so the sampling switch's gate starts to rise 0.975 ns after S, is at mid-swing 1 ns after S, and starts to fall 10.275 ns after S.
 
